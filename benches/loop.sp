@@ -1,0 +1,142 @@
+Hold-loop gain of the flip-around channel, differential
+.include ../cells/ota_core.sp
+.include ../cells/aux_p.sp
+.include ../cells/aux_n.sp
+.include ../cells/ota.sp
+.include ../cells/bias.sp
+.include ../cells/bootstrap.sp
+.include ../cells/sampler.sp
+.include ../cells/cmfb.sp
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Vitrim itrim 0 0.8
+Xbias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd 0 bias
+
+* mid-scale trim current
+Itrimp vdd foldp 17.5u
+Itrimn vdd foldn 17.5u
+
+* inputs at the common mode through 50 ohm
+Ein drive 0 vocm 0 1
+Rinp drive vinp 50
+Rinn drive vinn 50
+
+* three sample and hold cycles, so every bootstrap has charged, then hold from 250 ns
+* Each source starts at its DC value, the hold state used by .ac.
+Vs1 s1x 0 dc 0 pwl(0 0 1.5n 0 1.7n {vdd} 48.8n {vdd} 49n 0 101.5n 0 101.7n {vdd} 148.8n {vdd} 149n 0 201.5n 0 201.7n {vdd} 248.8n {vdd} 249n 0)
+Vs1b s1bx 0 dc {vdd} pwl(0 {vdd} 1.5n {vdd} 1.7n 0 48.8n 0 49n {vdd} 101.5n {vdd} 101.7n 0 148.8n 0 149n {vdd} 201.5n {vdd} 201.7n 0 248.8n 0 249n {vdd})
+Vs1e s1ex 0 dc 0 pwl(0 0 1.5n 0 1.7n {vdd} 48.3n {vdd} 48.5n 0 101.5n 0 101.7n {vdd} 148.3n {vdd} 148.5n 0 201.5n 0 201.7n {vdd} 248.3n {vdd} 248.5n 0)
+Vs2 s2x 0 dc {vdd} pwl(0 {vdd} 0.3n {vdd} 0.5n 0 50n 0 50.2n {vdd} 100.3n {vdd} 100.5n 0 150n 0 150.2n {vdd} 200.3n {vdd} 200.5n 0 250n 0 250.2n {vdd})
+Vs2b s2bx 0 dc 0 pwl(0 0 0.3n 0 0.5n {vdd} 50n {vdd} 50.2n 0 100.3n 0 100.5n {vdd} 150n {vdd} 150.2n 0 200.3n 0 200.5n {vdd} 250n {vdd} 250.2n 0)
+Rs1 s1x s1 50
+Rs1b s1bx s1b 50
+Rs1e s1ex s1e 50
+Rs2 s2x s2 50
+Rs2b s2bx s2b 50
+
+* CMFB phases at 10 MHz, cm2 high in hold
+Vcm1 cm1x 0 dc 0 pulse(0 {vdd} 1.5n 0.2n 0.2n 48.1n 100n)
+Vcm1b cm1bx 0 dc {vdd} pulse({vdd} 0 1.5n 0.2n 0.2n 48.1n 100n)
+Vcm2 cm2x 0 dc {vdd} pulse({vdd} 0 0.3n 0.2n 0.2n 50.5n 100n)
+Vcm2b cm2bx 0 dc 0 pulse(0 {vdd} 0.3n 0.2n 0.2n 50.5n 100n)
+Rcm1 cm1x cm1 50
+Rcm1b cm1bx cm1b 50
+Rcm2 cm2x cm2 50
+Rcm2b cm2bx cm2b 50
+
+* channel in hold: OTA, samplers, CMFB and 1 pF loads
+Xota inp inn outpa outna ctrl foldp foldn vbp vbn vbpc vbnc vfold vsrc vdd 0 ota
+Xsp vinp outp inp s1 s1b s1e s2 s2b vcmi vdd 0 sampler
+Xsn vinn outn inn s1 s1b s1e s2 s2b vcmi vdd 0 sampler
+Xcmfb outp outn ctrl vocm vbctrl cm1 cm1b cm2 cm2b vdd 0 cmfb
+XCloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+
+* differential loop probe between the OTA outputs and their loads
+Vinjp outp outpa dc 0 ac 0
+Iinjp 0 outp dc 0 ac 0
+Vinjn outn outna dc 0 ac 0
+Iinjn 0 outn dc 0 ac 0
+
+* DC pins for .ac
+* The OTA inputs and the boosted flip gates have no DC path in hold, and at 85 C junction
+* and subthreshold leakage moves them far from their transient values in a plain .op. Each
+* is tied through 1 Tohm during the transient to a bench source that follows its node, and
+* before .ac the source is set to the node's final transient value and the resistor is
+* lowered (100 Mohm on the inputs, 10 Mohm on the gates, both open well below 1 MHz).
+* ctrl has no DC path either, and a pinned value would put the output common mode at a
+* rail through the loop's DC gain, so its 10 Gohm goes to a bench servo on the output
+* common mode, rolled off below 1 mHz.
+Ecm1 cmsense cmhalf outp vocm 0.5
+Ecm2 cmhalf 0 outn vocm 0.5
+Rcmf cmsense cmf 1
+Ccmf cmf 0 1000
+Epctl pctl vbctrl cmf 0 100
+Rpctl pctl ctrl 10g
+Epsp psp0 0 vcmi 0 1
+Vpsp psp0 psp dc 0
+Rpsp psp inp 1t
+Epsn psn0 0 vcmi 0 1
+Vpsn psn0 psn dc 0
+Rpsn psn inn 1t
+Epgp pgp0 0 outp 0 1
+Vpgp pgp0 pgp dc {-0.88*vdd}
+Rpgp pgp xsp.xflip.g 1t
+Epgn pgn0 0 outn 0 1
+Vpgn pgn0 pgn dc {-0.88*vdd}
+Rpgn pgn xsn.xflip.g 1t
+
+.control
+save vdd outp outn outpa outna ctrl vocm vbctrl inp inn vcmi xsp.xflip.g xsn.xflip.g Vinjp#branch Vinjn#branch
+
+* settle the SC-CMFB
+tran 0.1n 3.08u
+let gpv = v(xsp.xflip.g) - v(outp)
+let gnv = v(xsn.xflip.g) - v(outn)
+meas tran inp_end avg v(inp) from=3.05u to=3.08u
+meas tran inn_end avg v(inn) from=3.05u to=3.08u
+meas tran vcmi_end avg v(vcmi) from=3.05u to=3.08u
+meas tran gp_end avg gpv from=3.05u to=3.08u
+meas tran gn_end avg gnv from=3.05u to=3.08u
+
+* hold-state DC from the transient
+let dsp = inp_end - vcmi_end
+let dsn = inn_end - vcmi_end
+alter Vpsp dc = -dsp
+alter Vpsn dc = -dsn
+alter Vpgp dc = -gp_end
+alter Vpgn dc = -gn_end
+alter Rpsp = 100meg
+alter Rpsn = 100meg
+alter Rpgp = 10meg
+alter Rpgn = 10meg
+
+* differential double injection at the outputs
+alter @Vinjp[acmag] = 1
+alter @Vinjn[acmag] = 1
+alter @Vinjn[acphase] = 180
+ac dec 40 1e5 1e10
+alter @Vinjp[acmag] = 0
+alter @Vinjn[acmag] = 0
+alter @Iinjp[acmag] = 1
+alter @Iinjn[acmag] = 1
+alter @Iinjn[acphase] = 180
+ac dec 40 1e5 1e10
+let tv = -(ac1.v(outpa) - ac1.v(outna))/(ac1.v(outp) - ac1.v(outn))
+let ia = ac2.i(Vinjp) - ac2.i(Vinjn)
+let ti = ia/(2 - ia)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = abs(t)
+let tph = 180*cph(t)/pi
+let dc_gain_db = db(tmag[0])
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let pm_deg = 180 + phc
+let fc_mhz = fc/1e6
+print dc_gain_db fc_mhz pm_deg
+let fk = frequency
+let tdb = db(tmag)
+.endc
+.end

@@ -1,0 +1,78 @@
+* OTA bias, references and vocm buffer from a 10 uA input
+.subckt bias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd vss
+
+* input diode
+XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit at 10 uA
+
+* tail reference, cascoded by a replica of the input pair
+XMvbpfeed vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, copies ibias
+XMtailrep tailrep vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, the tail's unit at the tail's Vsd
+XMpairrep vbp vss tailrep tailrep sky130_fd_pr__pfet_01v8 W=8 L=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair density at 10 uA, gate on vss so it cannot latch with vcmi, sets the tail unit Vsd
+
+* sink reference, cascoded so the unit sits at vfold like the sinks
+XMvbnfeed vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, 10 uA from vbp
+XMncasrep vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ NMOS cascode density at 10 uA, so its source is vfold
+XMsinkrep vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, the sinks' unit at the sinks' Vds
+
+* NMOS cascode bias
+XMvbncfeed vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, 10 uA from vbp
+XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, puts vfold about 0.07 V above the sink Vdsat
+
+* PMOS cascode bias
+XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
+XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ weak diode, puts vsrc about 0.07 V below vdd minus the source Vdsat
+
+* CMFB control level, cascoded so the unit sits at vsrc like the output sources
+XMctlfeed vbctrl vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
+XMpcasrep vbctrl vbpc vsrc vsrc sky130_fd_pr__pfet_01v8 W=2.3 L=0.18 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ PMOS cascode density at 10 uA, own n-well, so its source is vsrc
+XMsrcrep vsrc vbctrl vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, the output sources' unit at their Vsd
+
+* input common mode
+XMcmfeed vcmi vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, 10 uA from vbp
+XMcmres vcmi vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode, about 15 kohm for 0.15 V
+
+* trim DAC reference sink
+XMtrim itrim vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA, Vdsat 0.2 V keeps it saturated above 0.35 V
+
+* vdd/2 divider, each PMOS in its own n-well
+XMdivtop mid mid vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMdivbot so mid is vdd/2, weak inversion keeps the current in nA
+XMdivbot vss vss mid mid sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMdivtop
+
+* vocm buffer, unity gain
+XMbuftail1 buftail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, two give 20 uA to restore 0.2 pC of switch charge within a refresh phase
+XMbuftail2 buftail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second tail unit
+XMbufin1 bufd mid buftail vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low Vgs so the tail keeps headroom at ss
+XMbufin2 vocm vocm buftail vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMbufin1
+XMbufld1 bufd bufd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain and low mirror offset
+XMbufld2 vocm bufd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMbufld1
+
+* decoupling
+XCvocm vocm vss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF holds the dip from the CMFB refresh switches near 0.1 V, also the buffer's dominant pole
+XCvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF against the bottom-plate switch charge
+XCvbctrl vbctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF against the CMFB refresh charge
+XCvbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 0.25 pF
+XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 0.25 pF
+XCvbpc vbpc vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 0.25 pF
+XCvbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 0.25 pF
+XCvfold vfold vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 0.25 pF
+XCvsrc vsrc vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 0.25 pF
+XCmid mid vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF filters the divider
+
+* wire loads
+Cwibias ibias vss 2f $ about 10 um of met1 from the pin
+Cwitrim itrim vss 5f $ about 25 um of met2 to the trim DAC
+Cwtailrep tailrep vss 0.5f $ a shared diffusion and 2 um of met1
+Cwbuftail buftail vss 1f $ about 5 um of met1
+Cwbufd bufd vss 1f $ about 5 um of met1
+Cwmid mid vss 1f $ about 5 um of met1
+Cwvocm vocm vss 20f $ about 100 um of met2 to the CMFB and the pin
+Cwvcmi vcmi vss 20f $ about 100 um of met2 to both samplers
+Cwvbctrl vbctrl vss 10f $ about 50 um of met2 to the CMFB
+Cwvbp vbp vss 20f $ about 100 um of met2 to the core and the four aux amplifiers
+Cwvbn vbn vss 20f $ about 100 um of met2 to the core and the four aux amplifiers
+Cwvbpc vbpc vss 10f $ about 50 um of met2 to the four aux amplifiers
+Cwvbnc vbnc vss 10f $ about 50 um of met2 to the aux_p pair
+Cwvfold vfold vss 10f $ about 50 um of met2 to the aux_p pair
+Cwvsrc vsrc vss 10f $ about 50 um of met2 to the aux_n pair
+
+.ends bias

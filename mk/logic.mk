@@ -1,0 +1,40 @@
+# Calibration logic: d_cosim library, RTL benches and the OpenROAD flow
+
+LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
+LOGIC_RTL := $(LOGIC_ROOT)/rtl/cal_sar.sv
+LOGIC_COSIM_SO := $(LOGIC_BUILD)/cal_sar_cosim.so
+
+# Yosys's abc hangs under a long TMPDIR, so every tool here gets /tmp.
+export TMPDIR := /tmp
+
+.PHONY: logic logic-cosim logic-test logic-reset logic-bench logic-flow logic-clean
+
+logic: logic-cosim
+
+logic-cosim: $(LOGIC_COSIM_SO)
+
+# vlnggen names its output after the first *.v argument, so with .sv sources the library is plain .so
+$(LOGIC_COSIM_SO): $(LOGIC_RTL) $(LOGIC_ROOT)/rtl/cal_sar_cosim.sv
+	rm -rf $(LOGIC_BUILD)/vlnggen
+	mkdir -p $(LOGIC_BUILD)/vlnggen
+	cd $(LOGIC_BUILD)/vlnggen && ngspice vlnggen \
+	    $(LOGIC_ROOT)/rtl/cal_sar_cosim.sv $(LOGIC_RTL)
+	cp $(LOGIC_BUILD)/vlnggen/.so $@
+
+logic-test: logic-reset logic-bench
+
+logic-reset:
+	sh $(LOGIC_ROOT)/tests/logic/run_reset.sh
+
+logic-bench:
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $(LOGIC_BUILD)/sar_tb.vvp $(LOGIC_ROOT)/tests/logic/sar_tb.sv $(LOGIC_RTL)
+	vvp -n $(LOGIC_BUILD)/sar_tb.vvp | tee $(LOGIC_BUILD)/sar_tb.log
+	grep -q '^failures = 0$$' $(LOGIC_BUILD)/sar_tb.log
+
+logic-flow:
+	sh $(LOGIC_ROOT)/scripts/flow.sh
+
+logic-clean:
+	rm -rf $(LOGIC_BUILD)

@@ -1,0 +1,95 @@
+// Offset calibration search for kethold. While en is low the trim code sits at mid-scale with the
+// half-step element on and the channel samples. When en rises the block holds the OTA in calibration
+// for 2 reset cycles, then tries each trim bit from the MSB in an 8-cycle slot (2 cycles of output reset,
+// 5 of integration, 1 of strobe) and keeps the bit when the comparator reports cmp = 0 at the end of the slot.
+// After the sixth decision it drops cal and half, raises done and holds the code until en falls.
+module cal_sar (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [5:0] trim,
+    output logic       half,
+    output logic       cal,
+    output logic       ores,
+    output logic       strobe,
+    output logic       done
+);
+
+  typedef enum logic [1:0] {
+    IDLE   = 2'd0,
+    START  = 2'd1,
+    SEARCH = 2'd2,
+    FINISH = 2'd3
+  } state_t;
+
+  localparam logic [5:0] MID_SCALE = 6'b100000;
+  localparam logic [2:0] LAST_PHASE = 3'd7;
+
+  state_t     state;
+  logic [2:0] phase;
+  logic [2:0] bit_index;
+  logic [2:0] next_phase;
+
+  assign next_phase = phase + 3'd1;
+
+  always_ff @(posedge clk) begin
+    if (!en) begin
+      state     <= IDLE;
+      phase     <= 3'd0;
+      bit_index <= 3'd5;
+      trim      <= MID_SCALE;
+      half      <= 1'b1;
+      cal       <= 1'b0;
+      ores      <= 1'b0;
+      strobe    <= 1'b0;
+      done      <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          state <= START;
+          phase <= 3'd0;
+          cal   <= 1'b1;
+          ores  <= 1'b1;
+        end
+
+        START: begin
+          if (phase == 3'd1) begin
+            state     <= SEARCH;
+            phase     <= 3'd0;
+            bit_index <= 3'd5;
+            trim      <= MID_SCALE;
+          end else begin
+            phase <= next_phase;
+          end
+        end
+
+        SEARCH: begin
+          if (phase == LAST_PHASE) begin
+            trim[bit_index] <= ~cmp;
+            strobe          <= 1'b0;
+            if (bit_index == 3'd0) begin
+              state <= FINISH;
+              cal   <= 1'b0;
+              half  <= 1'b0;
+              done  <= 1'b1;
+            end else begin
+              trim[bit_index-3'd1] <= 1'b1;
+              bit_index            <= bit_index - 3'd1;
+              phase                <= 3'd0;
+              ores                 <= 1'b1;
+            end
+          end else begin
+            phase  <= next_phase;
+            ores   <= (next_phase < 3'd2);
+            strobe <= (next_phase == LAST_PHASE);
+          end
+        end
+
+        default: begin
+          state <= FINISH;
+        end
+      endcase
+    end
+  end
+
+endmodule
