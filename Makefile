@@ -31,6 +31,7 @@ cal: $(SETUP) logic
 
 test: $(SETUP) logic
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory logic-test
 
 check: test
 	signoff run $(CONFIG)

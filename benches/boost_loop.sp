@@ -3,16 +3,16 @@ Gain-boost loop gain by double injection
 .include ../cells/aux_p.sp
 .include ../cells/aux_n.sp
 .include ../cells/bias.sp
+.include ../cells/trim_dac.sp
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Vitrim itrim 0 0.8
 Xbias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd 0 bias
 
-* mid-scale trim current
-Itrimp vdd foldp 17.5u
-Itrimn vdd foldn 17.5u
+* trim DAC at mid-scale with the half step on, a zero of trim
+Vtrimhigh trimhigh 0 {vdd}
+Xtrim trimhigh 0 0 0 0 0 0 trimhigh trimhigh trimhigh trimhigh trimhigh trimhigh 0 itrim foldp foldn vdd 0 trim_dac
 
 * amplifier with both p-side boost loops open at a probe
 Xcore inp inn outp outn ctrl foldp foldn ncasp ncasn srcp srcn pcasp pcasn vbp vbn vdd 0 ota_core

@@ -4,6 +4,7 @@ Hold-loop gain of the flip-around channel, differential
 .include ../cells/aux_n.sp
 .include ../cells/ota.sp
 .include ../cells/bias.sp
+.include ../cells/trim_dac.sp
 .include ../cells/bootstrap.sp
 .include ../cells/sampler.sp
 .include ../cells/cmfb.sp
@@ -11,12 +12,11 @@ Hold-loop gain of the flip-around channel, differential
 * supply and bias
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Vitrim itrim 0 0.8
 Xbias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd 0 bias
 
-* mid-scale trim current
-Itrimp vdd foldp 17.5u
-Itrimn vdd foldn 17.5u
+* trim DAC at mid-scale with the half step on, a zero of trim
+Vtrimhigh trimhigh 0 {vdd}
+Xtrim trimhigh 0 0 0 0 0 0 trimhigh trimhigh trimhigh trimhigh trimhigh trimhigh 0 itrim foldp foldn vdd 0 trim_dac
 
 * inputs at the common mode through 50 ohm
 Ein drive 0 vocm 0 1
@@ -136,7 +136,5 @@ meas ac phc find tph at=fc
 let pm_deg = 180 + phc
 let fc_mhz = fc/1e6
 print dc_gain_db fc_mhz pm_deg
-let fk = frequency
-let tdb = db(tmag)
 .endc
 .end

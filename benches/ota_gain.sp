@@ -4,16 +4,16 @@ OTA DC gain over the output swing
 .include ../cells/aux_n.sp
 .include ../cells/ota.sp
 .include ../cells/bias.sp
+.include ../cells/trim_dac.sp
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Vitrim itrim 0 0.8
 Xbias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd 0 bias
 
-* mid-scale trim current, 17.5 uA into each folding node
-Itrimp vdd foldp 17.5u
-Itrimn vdd foldn 17.5u
+* trim DAC at mid-scale with the half step on, a zero of trim
+Vtrimhigh trimhigh 0 {vdd}
+Xtrim trimhigh 0 0 0 0 0 0 trimhigh trimhigh trimhigh trimhigh trimhigh trimhigh 0 itrim foldp foldn vdd 0 trim_dac
 
 * amplifier and its 1 pF loads
 Xota inp inn outp outn ctrl foldp foldn vbp vbn vbpc vbnc vfold vsrc vdd 0 ota

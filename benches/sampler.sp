@@ -202,6 +202,16 @@ if (ia040 > 0) & (ib040 > 0) & (ia051 > 0) & (ib051 > 0) & (ia081 > 0) & (ib081 
   let ron_boot_1v20_ohm = (ia120 - ib120)/((ib120 - 1.10)/1e3)
   let ron_s1e_ohm = (ise - vref)/((vref + 0.1 - ise)/1e3)
   print ron_boot_0v40_ohm ron_boot_0v51_ohm ron_boot_0v81_ohm ron_boot_1v11_ohm ron_boot_1v20_ohm ron_s1e_ohm
+
+  * worst bootstrapped switch over the output swing
+  let ron_max_ohm = ron_boot_0v51_ohm
+  if ron_boot_0v81_ohm > ron_max_ohm
+    let ron_max_ohm = ron_boot_0v81_ohm
+  end
+  if ron_boot_1v11_ohm > ron_max_ohm
+    let ron_max_ohm = ron_boot_1v11_ohm
+  end
+  print ron_max_ohm
 end
 .endc
 .end

@@ -70,7 +70,8 @@ op
 let ifull = i(Vop) - i(Von)
 
 * one step, averaged over the range, in input-referred mV
-let gm_ms = abs($iplus - $iminus) / 0.5e-3 * 1e3
+* the two runs are 1 mV of differential input apart
+let gm_ms = abs($iplus - $iminus) / 1e-3 * 1e3
 let step_ua = (ifull - $base) / 63 * 1e6
 let step_mv = abs(step_ua / gm_ms)
 * +1: a higher code raises outp, as the search assumes

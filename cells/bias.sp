@@ -20,7 +20,7 @@ XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.4 ad=0.122 as=0.122 
 
 * PMOS cascode bias
 XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
-XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ weak diode, puts vsrc about 0.07 V below vdd minus the source Vdsat
+XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ weak diode, leaves the output sources about 0.05 V above Vdsat at ss
 
 * CMFB control level, cascoded so the unit sits at vsrc like the output sources
 XMctlfeed vbctrl vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn

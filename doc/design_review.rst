@@ -58,9 +58,9 @@ First round
        alone leaves 0.47 mV, and decision noise and the binary MSB transition reach the 0.6 mV limit.
      - medium
      - The step is 0.7 mV at typical. Integration lasts 5 cycles. The MSB transition error is held under
-       0.15 step at 3 sigma by the unit sizing.
-     - ``offset`` at the three corners with 8 seeds each. ``trim_dac`` prints the step and the worst step
-       error.
+       0.15 step at 3 sigma, which took thermometer coding of the top five bits.
+     - ``offset`` at the three corners with 8 seeds each. ``trim_step`` prints the step referred to the OTA
+       input at every corner, and ``trim_dac`` the worst step error over 8 seeds.
    * - 6
      - The hold-noise budget assumed a noise factor of about 2. With the sinks at 245 uA and a Vdsat of
        0.12 V the factor is nearer 5.8, and the total reaches 185 to 215 uV.
