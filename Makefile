@@ -13,7 +13,7 @@ include mk/logic.mk
 
 $(SETUP): requirements.txt
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@for tool in ngspice verilator iverilog yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@touch $@
