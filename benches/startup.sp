@@ -37,7 +37,7 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(clk_src) v(outp) v(outn) v(vcm) v(xdut.vcmi) v(xdut.ctrl) v(xdut.foldp) v(xdut.foldn) v(xdut.xota.srcp) v(xdut.xota.srcn) v(xdut.xota.ncasp) v(xdut.xota.pcasp)
-tran 0.05n 6u 0 0.5n
+tran 0.05n 6u 0 0.2n
 let clk_src = v(clk_src)
 let ocm = (v(outp) + v(outn)) / 2
 let vocm = v(vcm)

@@ -35,8 +35,8 @@ XMcmres vcmi vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.4 ad=0.122 as=0.122 
 XMtrim itrim vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA, Vdsat 0.2 V keeps it saturated above 0.35 V
 
 * vdd/2 divider, each PMOS in its own n-well
-XMdivtop mid mid vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMdivbot so mid is vdd/2, weak inversion keeps the current in nA
-XMdivbot vss vss mid mid sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMdivtop
+XMdivtop mid mid vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short so it still carries 0.65 uA at ss -20C and vocm starts up in ns, 78 uA at ff 1.98 V
+XMdivbot vss vss mid mid sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMdivtop
 
 * vocm buffer, unity gain
 XMbuftail1 buftail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, two give 20 uA to restore 0.2 pC of switch charge within a refresh phase

@@ -8,7 +8,7 @@ LOGIC_COSIM_SO := $(LOGIC_BUILD)/cal_sar_cosim.so
 # Yosys's abc hangs under a long TMPDIR, so every tool here gets /tmp.
 export TMPDIR := /tmp
 
-.PHONY: logic logic-cosim logic-test logic-reset logic-bench logic-flow logic-clean
+.PHONY: logic logic-cosim logic-test logic-flow logic-clean
 
 logic: logic-cosim
 
@@ -22,16 +22,12 @@ $(LOGIC_COSIM_SO): $(LOGIC_RTL) $(LOGIC_ROOT)/rtl/cal_sar_cosim.sv
 	    $(LOGIC_ROOT)/rtl/cal_sar_cosim.sv $(LOGIC_RTL)
 	cp $(LOGIC_BUILD)/vlnggen/.so $@
 
-logic-test: logic-reset logic-bench
-
-logic-reset:
-	sh $(LOGIC_ROOT)/tests/logic/run_reset.sh
-
-logic-bench:
+# the reset test and the search bench, each of which must report zero
+logic-test:
 	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -o $(LOGIC_BUILD)/sar_tb.vvp $(LOGIC_ROOT)/tests/logic/sar_tb.sv $(LOGIC_RTL)
-	vvp -n $(LOGIC_BUILD)/sar_tb.vvp | tee $(LOGIC_BUILD)/sar_tb.log
-	grep -q '^failures = 0$$' $(LOGIC_BUILD)/sar_tb.log
+	sh $(LOGIC_ROOT)/tests/logic/run_logic.sh | tee $(LOGIC_BUILD)/logic_test.log
+	grep -q '^unknown_outputs = 0$$' $(LOGIC_BUILD)/logic_test.log
+	grep -q '^failures = 0$$' $(LOGIC_BUILD)/logic_test.log
 
 logic-flow:
 	sh $(LOGIC_ROOT)/scripts/flow.sh
