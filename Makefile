@@ -21,7 +21,7 @@ $(SETUP): requirements.txt
 setup: $(SETUP)
 
 typ: $(SETUP) logic
-	signoff sim $(CONFIG) typ --corner $(TYP) | tee build/typ.log
+	signoff sim $(CONFIG) typ --corner $(TYP)
 	$(PYTHON) -m analysis.record $$(ls -d build/signoff/kethold.sim.typ/spec/typ/*/ | head -n 1)record.txt \
 	  --plot build/typ_spectrum.png --title "make typ: 64 held samples, $(TYP), schematic"
 	@echo "spectrum: build/typ_spectrum.png"

@@ -11,14 +11,17 @@ at the folding nodes. The supply is 1.62 to 1.98 V and the temperature -20 to 85
 ## Block diagram
 
 ```
-   inp ─50Ω─► bootstrap s1 ──┬── Cs 1.2 pF ──┬── sump ──► ota inp          outp ──┬── 1 pF
-                             │               └─ s1e ── vcmi (0.15 V)             ├── reset (rst)
-                             └──── flip s2 (bootstrap) ───────────────────────► outp ├── cmfb ──► ctrl
-   inn ─50Ω─► the same, mirrored ─────────────────────────────────────────────► outn ├── comparator ──► cmp
-                                                                                    │
-   ota = ota_core + 2 aux_p + 2 aux_n     foldp/foldn ◄── trim_dac ◄── trim[5:0], half
-   clk ──► clkgen ──► s1 s1e s2 rst cm1 cm2        cmp, clk, en ──► cal_sar ──► trim half cal ores strobe done
-   ibias ──► bias ──► OTA and aux biases, vfold, vsrc, vbctrl, vcmi, buffered vocm (the vcm pin)
+             50 ohm                                 Cs 1.2 pF
+  inp ──/\/\──► bootstrap (s1) ──┬── cin ──┤├── sump ──► ota ──► outp ──┬── 1 pF load
+                                 │                     │                 ├── rst (bootstrap) to outn
+                                 │                     └── s1e ── vcmi   ├── cmfb ──► ctrl of the ota
+                                 └──── flip (s2, bootstrap) ─────────────┤
+                                                                         └── comparator ──► cmp
+  inn ── the same, mirrored, onto sumn and outn
+
+  ota = ota_core + 2 aux_p + 2 aux_n        foldp, foldn ◄── trim_dac ◄── trim[5:0], half
+  clk ──► clkgen ──► s1 s1e s2 rst cm1 cm2   clk, en, cmp ──► cal_sar ──► trim, half, cal, ores, strobe, done
+  ibias ──► bias ──► OTA and aux biases, vfold, vsrc, vbctrl, vcmi (0.15 V), buffered vocm on the vcm pin
 ```
 
 Every leaf is one hand-written SPICE subcircuit in `cells/` (the trim DAC and the phase generator are typed out by

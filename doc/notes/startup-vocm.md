@@ -11,3 +11,9 @@ isolated steps of 10 to 20 mV long after it had settled. The steps came from the
 lets ngspice stride across the bootstrap and CMFB charge transfers, and they appeared with both solvers. With the
 0.2 ns limit of the other channel benches the output common mode settles smoothly to 785 mV, and the start-up
 time at ss is 1.4 us.
+
+The next CI run, with both changes, met the row at ss_m20C_1v62 (1.40 us) and ff_85C_1v98 (1.10 us), but not at
+tt_27C_1v80. There the output common mode, read 1 ns before each hold ends, reaches vdd/2 within 1.2 us and then
+wanders between 893 and 909 mV from cycle to cycle until the end of the run, while ctrl, the folding nodes and the
+cascode nodes stay within 1 mV. A common mode that moves with ctrl fixed points at the read point or the
+simulation's accuracy at that instant rather than at the CMFB, but this is not found yet, and the row is open.
