@@ -30,38 +30,40 @@ the scripts beside them in `scripts/`). `cells/ota.sp` and `cells/kethold.sp` ar
 
 ## Results
 
-The table is `spec/table.md` of the CI run of `signoff run signoff/kethold.toml` on commit ef892ca (51 minutes
-on 8 cores). Every figure is from the schematic, with junction areas and estimated wire loads, at the corners
-tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, and over 8 fixed-seed mismatch samples at each where a row says so.
-No figure is from an extracted layout or from the behavioural model yet. The start-up row missed at
-ss_m20C_1v62 in that run, and the vocm divider has been changed since; `signoff/pending` holds its current state.
+The table is `spec/table.md` of the CI run of `signoff run signoff/kethold.toml` on commit ef845e6 (45 minutes
+on 8 cores), the circuit as it stands. Every figure is from the schematic, with junction areas and estimated wire
+loads, at the corners tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, and over 8 fixed-seed mismatch samples at each
+where a row says so. No figure is from an extracted layout or from the behavioural model yet. The start-up row
+is shown as not measured because at tt_27C_1v80 a node was still moving at the end of the run. At ss_m20C_1v62
+and ff_85C_1v98 it gave 1.40 and 1.10 us. It is open, as are the model rows and the noise stretch row, in
+`signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error 40 ns into hold against its value at the end of a 500 ns hold, after a -0.6 to +0.6 V differential step | at most 0.6 | 0.0011 | mV | ff_85C_1v98 | 0.0005 | 0.0011 | met on the schematic |
+| Output error 40 ns into hold against its value at the end of a 500 ns hold, after a -0.6 to +0.6 V differential step | at most 0.6 | 0.002 | mV | ss_m20C_1v62 | 0.0005 | 0.002 | met on the schematic |
 | OTA DC gain, least over a swing of +-0.3 V per side | at least 80 | 87.026 | dB | ff_85C_1v98 | 87.026 | 90.529 | met on the schematic |
-| Hold-loop phase margin | at least 60 | 82.99 | deg | ff_85C_1v98 | 82.99 | 84.664 | met on the schematic |
-| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record | at least 62 | 84.724 | dB | ss_m20C_1v62 | 84.724 | 90.759 | met on the schematic |
-| OTA input-referred offset after calibration, magnitude, fixed-seed mismatch | at most 0.6 | 0.45308 | mV | ff_85C_1v98 sample 7 | 0.011378 | 0.45308 | met on the schematic |
-| Calibration done, from the rising edge of enable | at most 10 | 5.0903 | us | ss_m20C_1v62 | 5.0903 | 5.0903 | met on the schematic |
-| Power from the supply and the bias input, 10 MS/s | at most 5 | 1.3341 | mW | tt_27C_1v80 | 1.3341 | 1.3341 | met on the schematic |
+| Hold-loop phase margin | at least 60 | 82.99 | deg | ff_85C_1v98 | 82.99 | 84.663 | met on the schematic |
+| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record | at least 62 | 82.656 | dB | ff_85C_1v98 | 82.656 | 87.455 | met on the schematic |
+| OTA input-referred offset after calibration, magnitude, fixed-seed mismatch | at most 0.6 | 0.45382 | mV | ff_85C_1v98 sample 7 | 0.011522 | 0.45382 | met on the schematic |
+| Calibration done, from the rising edge of enable | at most 10 | 5.0904 | us | ss_m20C_1v62 | 5.0903 | 5.0904 | met on the schematic |
+| Power from the supply and the bias input, 10 MS/s | at most 5 | 1.3709 | mW | tt_27C_1v80 | 1.3709 | 1.3709 | met on the schematic |
 | SNDR over a 4096-point record, behavioural model | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| Differential output noise, rms, an estimate from .noise | at most 200 | 362.98 | uV | ff_85C_1v98 | 122.05 | 362.98 | missed on the schematic (stretch) |
-| Channel output offset before trim, magnitude | no limit | 8.2686 | mV | tt_27C_1v80 sample 1 | 0.0076249 | 11.041 | measured on the schematic (stretch) |
-| Channel output offset after trim, magnitude | no limit | 0.18422 | mV | tt_27C_1v80 sample 1 | 0.0030699 | 0.49887 | measured on the schematic (stretch) |
-| Whole channel from enable, calibration through the logic with the tone on, then a 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.3516 | mV | tt_27C_1v80 | 0.3516 | 0.3516 | met on the schematic |
-| 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.096532 | mV | ff_85C_1v98 | 0.078055 | 0.096532 | met on the schematic |
-| Common-mode feedback loop phase margin, hold phase | at least 60 | 88.17 | deg | ff_85C_1v98 | 88.17 | 88.292 | met on the schematic |
+| Differential output noise, rms, an estimate from .noise | at most 200 | 358.25 | uV | ff_85C_1v98 | 121.97 | 358.25 | missed on the schematic (stretch) |
+| Channel output offset before trim, magnitude | no limit | 8.27 | mV | tt_27C_1v80 sample 1 | 0.00695 | 11.041 | measured on the schematic (stretch) |
+| Channel output offset after trim, magnitude | no limit | 0.18332 | mV | tt_27C_1v80 sample 1 | 0.0032849 | 0.49968 | measured on the schematic (stretch) |
+| Whole channel from enable, calibration through the logic with the tone on, then a 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.35173 | mV | tt_27C_1v80 | 0.35173 | 0.35173 | met on the schematic |
+| 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.11257 | mV | ff_85C_1v98 | 0.080217 | 0.11257 | met on the schematic |
+| Common-mode feedback loop phase margin, hold phase | at least 60 | 88.17 | deg | ff_85C_1v98 | 88.17 | 88.288 | met on the schematic |
 | Gain-boost loop phase margin, worse of the two auxiliary loops | at least 60 | 64.464 | deg | tt_27C_1v80 | 64.464 | 65.358 | met on the schematic |
-| From the end of a 1 us supply ramp, time until the output common mode and the cascode nodes stay within 10 mV of their final values | at most 2 | 3.8991 | us | ss_m20C_1v62 | 0.9991 | 3.8991 | missed on the schematic |
+| From the end of a 1 us supply ramp, time until the output common mode and the cascode nodes stay within 10 mV of their final values | at most 2 |  | us |  |  |  | not measured |
 | Behavioural model hold samples against the transistors, rms over the 64-sample record | at most 1 |  | mV |  |  |  | not measured |
 | Self-checking logic bench around the model, failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 78.181 | ns | tt_27C_1v80 | 78.181 | 78.181 | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.27932 | ns | tt_27C_1v80 | 0.27932 | 0.27932 | met |
-| Running output common mode against vdd/2 with the CMFB clocked, magnitude | at most 25 | 11.461 | mV | ss_m20C_1v62 | 0.4725 | 11.461 | met on the schematic |
-| Buffered vocm against vdd/2 while it feeds the switched CMFB load, magnitude | at most 25 | 22.644 | mV | ss_m20C_1v62 | 20.963 | 22.644 | met on the schematic |
+| Running output common mode against vdd/2 with the CMFB clocked, magnitude | at most 25 | 11.428 | mV | ss_m20C_1v62 | 1.9802 | 11.428 | met on the schematic |
+| Buffered vocm against vdd/2 while it feeds the switched CMFB load, magnitude | at most 25 | 22.221 | mV | ff_85C_1v98 | 21.189 | 22.221 | met on the schematic |
 | Least Vds - Vdsat over the OTA's devices with the outputs at vocm | at least 50 | 51.236 | mV | ss_m20C_1v62 | 51.236 | 73.914 | met on the schematic |
 | Trim step referred to the OTA input | at most 0.8 | 0.75464 | mV | ff_85C_1v98 | 0.54375 | 0.75464 | met on the schematic |
 | Worst code-to-code step error of the trim DAC, fixed-seed mismatch | at most 0.15 | 0.11293 | step | tt_27C_1v80 sample 6 | 0.064125 | 0.11293 | met on the schematic |

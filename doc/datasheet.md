@@ -3,7 +3,7 @@
 kethold is a 10 MS/s fully differential sample-and-hold with start-up offset calibration, for the ADC of one
 receive channel of a wearable ultrasound patch, on SKY130. This sheet describes the first-cut transistor design.
 Every figure below is from the schematic with junction areas and estimated wire loads, run by `signoff run
-signoff/kethold.toml` in the CI run of commit ef892ca. Nothing here is from an extracted layout yet, and the behavioural model is
+signoff/kethold.toml` in the CI run of commit ef845e6. Nothing here is from an extracted layout yet, and the behavioural model is
 not built.
 
 ## Ports
@@ -40,25 +40,26 @@ rounds to the nearest step. The search takes 50 cycles, 5.09 us from en to done.
 
 | Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
 |---|---|---|---|---|---|
-| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0005 | 0.0006 | 0.0011 | mV |
+| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0005 | 0.0020 | 0.0010 | mV |
 | OTA DC gain, least over +-0.3 V per side | at least 80 | 90.5 | 88.9 | 87.0 | dB |
 | Hold-loop phase margin | at least 60 | 84.1 | 84.7 | 83.0 | deg |
 | Hold-loop crossover | | 143 | 140 | 144 | MHz |
 | Gain-boost loop phase margin, worse loop | at least 60 | 64.5 | 65.4 | 64.5 | deg |
 | CMFB loop phase margin | at least 60 | 88.2 | 88.3 | 88.2 | deg |
-| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 90.8 | 84.7 | 87.3 | dB |
-| Held-sample error against an ideal sample-and-hold | at most 1 | 0.078 | 0.078 | 0.097 | mV rms |
-| Sampling instant after the falling clock edge, fitted | | 0.14 | 0.22 | 0.09 | ns |
+| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 87.5 | 85.9 | 82.7 | dB |
+| Held-sample error against an ideal sample-and-hold | at most 1 | 0.084 | 0.080 | 0.113 | mV rms |
+| Sampling instant after the falling clock edge, fitted | | 0.13 | 0.22 | 0.09 | ns |
 | OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.42 | 0.25 | 0.45 | mV |
 | Calibration time from en | at most 10 | 5.09 | 5.09 | 5.09 | us |
 | Trim step at the OTA input | | 0.64 | 0.54 | 0.75 | mV |
-| Power at 10 MS/s | at most 5 (tt) | 1.33 | 1.14 | 1.56 | mW |
-| Output noise, estimate (stretch) | at most 200 | 200 | 122 | 363 | uV rms |
+| Power at 10 MS/s | at most 5 (tt) | 1.37 | 1.14 | 1.71 | mW |
+| Output noise, estimate (stretch) | at most 200 | 200 | 122 | 358 | uV rms |
+| Start-up after a 1 us supply ramp | at most 2 | open | 1.40 | 1.10 | us |
 
 With the tone on through calibration, the whole channel at tt_27C_1v80 (make typ) holds its 64 samples within
 0.35 mV rms of an ideal sample-and-hold. The channel's output offset was 0.008 to 11.0 mV before trim and 0.003 to
-0.50 mV after, over the 24 mismatch samples. The start-up row (2 us from the end of the supply ramp) was missed at
-ss_m20C_1v62 in this run and is open.
+0.50 mV after, over the 24 mismatch samples. The start-up row is open because at tt_27C_1v80 the output common
+mode still wanders by up to 15 mV from cycle to cycle at the end of the run.
 
 The noise figure is an estimate from two .noise runs (the charge sampled on Cs and the output noise in hold, with
 the switches as their on-state devices), because ngspice has no periodic noise analysis. Its stretch limit is
