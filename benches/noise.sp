@@ -9,12 +9,12 @@ kethold noise estimate: sampled noise on Cs and hold-phase output noise from .no
 * level plus vdd by a noiseless bench source, and each open switch is left out. The CMFB is its two fixed
 * capacitors, with ctrl set at DC by a servo through 1 GH that is open at every frequency of the analysis.
 
-* supply and bias, trim at mid-scale with the half step on
+* supply and bias, trim at code 31 with the half step on, a zero of trim
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Xbias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd 0 bias
 Vhigh high 0 {vdd}
-Xtrim high 0 0 0 0 0 0 high high high high high high 0 itrim foldp foldn vdd 0 trim_dac
+Xtrim 0 high high high high high high 0 0 0 0 0 high 0 itrim foldp foldn vdd 0 trim_dac
 
 * hold: Cs flipped onto the outputs
 Xota sump sumn outp outn ctrl foldp foldn vbp vbn vbpc vbnc vfold vsrc vdd 0 ota
@@ -54,7 +54,7 @@ XCssn ssumn scinn sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 Xmep ssump vdd vcmi 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmen ssumn vdd vcmi 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xotas ssump ssumn soutp soutn sctrl sfoldp sfoldn vbp vbn vbpc vbnc vfold vsrc vdd 0 ota
-* mid-scale trim current of the reset OTA, whose own noise is not sampled
+* zero-trim current of the reset OTA, whose own noise is not sampled
 Itrimsp vdd sfoldp 13.3u
 Itrimsn vdd sfoldn 13.3u
 Vgreset greset soutp {vdd}

@@ -1,4 +1,4 @@
-kethold record: 64 held samples of a 4.84375 MHz full-scale tone, code at mid-scale
+kethold record: 64 held samples of a 4.84375 MHz full-scale tone, trim at zero
 .include ../cells/kethold.sp
 
 .param fin=4.84375e6 amplitude=0.3
@@ -18,14 +18,14 @@ Rinn srcn inn 50
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 Rclk clk_src clk 50
 
-* logic held in reset: trim 100000, half step on, no calibration
+* logic held in reset: trim 011111, half step on, no calibration
 Vhigh high 0 {vdd}
-Rt5 high trim5 50
-Rt4 trim4 0 50
-Rt3 trim3 0 50
-Rt2 trim2 0 50
-Rt1 trim1 0 50
-Rt0 trim0 0 50
+Rt5 trim5 0 50
+Rt4 high trim4 50
+Rt3 high trim3 50
+Rt2 high trim2 50
+Rt1 high trim1 50
+Rt0 high trim0 50
 Rhalf high half 50
 Rcal cal 0 50
 Rores ores 0 50

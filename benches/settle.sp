@@ -26,12 +26,12 @@ Rclk clk_src clk 50
 
 * logic held in reset
 Vhigh high 0 {vdd}
-Rt5 high trim5 50
-Rt4 trim4 0 50
-Rt3 trim3 0 50
-Rt2 trim2 0 50
-Rt1 trim1 0 50
-Rt0 trim0 0 50
+Rt5 trim5 0 50
+Rt4 high trim4 50
+Rt3 high trim3 50
+Rt2 high trim2 50
+Rt1 high trim1 50
+Rt0 high trim0 50
 Rhalf high half 50
 Rcal cal 0 50
 Rores ores 0 50

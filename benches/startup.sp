@@ -15,12 +15,12 @@ Vclk clk_src 0 pulse(0 {vdd} 1u 0.2n 0.2n 49.8n 100n)
 Rclk clk_src clk 50
 
 * logic in reset, its outputs on the ramping supply
-Rt5 vdd trim5 50
-Rt4 trim4 0 50
-Rt3 trim3 0 50
-Rt2 trim2 0 50
-Rt1 trim1 0 50
-Rt0 trim0 0 50
+Rt5 trim5 0 50
+Rt4 vdd trim4 50
+Rt3 vdd trim3 50
+Rt2 vdd trim2 50
+Rt1 vdd trim1 50
+Rt0 vdd trim0 50
 Rhalf vdd half 50
 Rcal cal 0 50
 Rores ores 0 50

@@ -130,8 +130,9 @@ let diff_ua_code0 = dif1[0]
 let diff_ua_code32 = dif1[32]
 let diff_ua_code63 = dif1[63]
 let diff_ua_code32_half0 = dif0[32]
-let half_steps = (dif0[32] - dif1[32]) / avg1
+* +0.5: the half unit moves the trim the way a higher code does, so the kept code rounds
+let half_step = (dif1[32] - dif0[32]) / avg1
 let iref_v = $vrefs
-print unit_ua step_ua step_error_max msb_step_error diff_ua_code0 diff_ua_code32 diff_ua_code63 diff_ua_code32_half0 half_steps iref_v
+print unit_ua step_ua step_error_max msb_step_error diff_ua_code0 diff_ua_code32 diff_ua_code63 diff_ua_code32_half0 half_step iref_v
 .endc
 .end

@@ -1,8 +1,9 @@
-// Offset calibration search for kethold. While en is low the trim code sits at mid-scale with the
-// half-step element on and the channel samples. When en rises the block holds the OTA in calibration
-// for 2 reset cycles, then tries each trim bit from the MSB in an 8-cycle slot (2 cycles of output reset,
-// 5 of integration, 1 of strobe) and keeps the bit when the comparator reports cmp = 0 at the end of the slot.
-// After the sixth decision it drops cal and half, raises done and holds the code until en falls.
+// Offset calibration search for kethold. While en is low the code sits at 31 with the half-step element on,
+// an exact zero of trim, and the channel samples. When en rises the block holds the OTA in calibration for
+// 2 reset cycles, then tries each trim bit from the MSB in an 8-cycle slot (2 cycles of output reset, 5 of
+// integration, 1 of strobe) with the half-step element off, and keeps the bit when cmp = 0 at the end of the
+// slot. After the sixth decision it turns the element back on, so the kept code rounds to the nearest step,
+// drops cal, raises done and holds the code until en falls.
 module cal_sar (
     input  logic       clk,
     input  logic       en,
@@ -22,6 +23,7 @@ module cal_sar (
     FINISH = 2'd3
   } state_t;
 
+  localparam logic [5:0] ZERO_TRIM = 6'b011111;
   localparam logic [5:0] MID_SCALE = 6'b100000;
   localparam logic [2:0] LAST_PHASE = 3'd7;
 
@@ -37,7 +39,7 @@ module cal_sar (
       state     <= IDLE;
       phase     <= 3'd0;
       bit_index <= 3'd5;
-      trim      <= MID_SCALE;
+      trim      <= ZERO_TRIM;
       half      <= 1'b1;
       cal       <= 1'b0;
       ores      <= 1'b0;
@@ -58,6 +60,7 @@ module cal_sar (
             phase     <= 3'd0;
             bit_index <= 3'd5;
             trim      <= MID_SCALE;
+            half      <= 1'b0;
           end else begin
             phase <= next_phase;
           end
@@ -70,7 +73,7 @@ module cal_sar (
             if (bit_index == 3'd0) begin
               state <= FINISH;
               cal   <= 1'b0;
-              half  <= 1'b0;
+              half  <= 1'b1;
               done  <= 1'b1;
             end else begin
               trim[bit_index-3'd1] <= 1'b1;

@@ -148,7 +148,9 @@ for k in range(1, 32):
     on, onb = segs[k]
     steered(f"seg{k}", 2, on, onb, "foldp", "foldn", f"segment {k}, 2 units")
 steered("b0", 1, "t0", "t0b", "foldp", "foldn", "bit 0, 1 unit")
-steered("half", 1, "half", "halfb", "foldn", "vss", "half step, foldn while half = 1, dump otherwise")
+# The half unit lands on foldp, the side a higher code raises. The search runs with it dumped and the
+# kept code then gains half a step, so the residual rounds to the nearest step instead of landing one low.
+steered("half", 1, "half", "halfb", "foldp", "vss", "half step, foldp while half = 1, dump otherwise")
 
 cw("iref", "60f", "about 300 um of met1 gate line across the unit array")
 cw("foldp", "16f", "about 80 um of met2 over the switch drains, inside the cell")

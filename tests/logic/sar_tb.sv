@@ -21,16 +21,22 @@ module sar_tb;
 
   always #50 clk = ~clk;
 
-  // The comparator decides on the rising strobe; mid-scale with half on is a zero of trim.
+  // Trim in steps: code k steers k units against 63 - k, and the half unit adds half a step on the same side.
+  function automatic real trim_steps(input logic [5:0] code, input logic half_on);
+    return $itor(code) - 31.5 + (half_on ? 0.5 : 0.0);
+  endfunction
+
+  // The comparator decides on the rising strobe.
   always @(posedge strobe) begin
-    cmp <= (offset_steps + $itor(trim) - 32.0) > 0.0;
+    cmp <= (offset_steps + trim_steps(trim, half)) > 0.0;
     strobes = strobes + 1;
   end
 
+  // The search thresholds lie half a step off the final levels, so the kept code rounds.
   function automatic integer expected_code(input real offset);
     real ideal;
     integer code;
-    ideal = 32.0 - offset;
+    ideal = 31.5 - offset;
     code  = $rtoi(ideal);
     if (ideal < 0.0) code = 0;
     if (code > 63) code = 63;
@@ -39,13 +45,14 @@ module sar_tb;
 
   task automatic run_search(input real offset);
     integer want;
+    real residual;
     offset_steps = offset;
     strobes = 0;
     cycles = 0;
     en = 1'b0;
     repeat (3) @(posedge clk);
     #10;
-    if (trim !== 6'b100000 || half !== 1'b1 || cal !== 1'b0 || done !== 1'b0) begin
+    if (trim !== 6'b011111 || half !== 1'b1 || cal !== 1'b0 || done !== 1'b0) begin
       $display("FAIL offset %0.2f: reset state trim=%b half=%b cal=%b done=%b", offset, trim, half, cal, done);
       failures = failures + 1;
     end
@@ -75,7 +82,7 @@ module sar_tb;
       $display("FAIL offset %0.2f: %0d strobes, expected 6", offset, strobes);
       failures = failures + 1;
     end
-    if (half !== 1'b0 || cal !== 1'b0 || ores !== 1'b0 || strobe !== 1'b0) begin
+    if (half !== 1'b1 || cal !== 1'b0 || ores !== 1'b0 || strobe !== 1'b0) begin
       $display("FAIL offset %0.2f: after done half=%b cal=%b ores=%b strobe=%b", offset, half, cal, ores, strobe);
       failures = failures + 1;
     end
@@ -87,10 +94,20 @@ module sar_tb;
       $display("FAIL offset %0.2f: code not held after done", offset);
       failures = failures + 1;
     end
-    $display("offset %6.2f steps: code %2d, expected %2d", offset, trim, want);
+    residual = offset + trim_steps(trim, half);
+    if (offset > -31.0 && offset < 32.0 && (residual > 0.5 || residual < -0.5)) begin
+      $display("FAIL offset %0.2f: residual %0.2f steps after done", offset, residual);
+      failures = failures + 1;
+    end
+    $display("offset %6.2f steps: code %2d, expected %2d, residual %5.2f steps", offset, trim, want, residual);
   endtask
 
   initial begin
+    run_search(0.0);
+    run_search(0.49);
+    run_search(0.51);
+    run_search(-0.49);
+    run_search(-0.51);
     run_search(0.3);
     run_search(-0.3);
     run_search(5.7);
