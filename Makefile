@@ -4,6 +4,7 @@ CONFIG := signoff/kethold.toml
 TYP := tt_27C_1v80
 PYTHON ?= python3
 SETUP := build/.setup
+TOOLS := ngspice verilator iverilog yosys openroad magic netgen klayout signoff
 
 .PHONY: all setup logic typ cal corners check test layout model-sndr clean
 
@@ -14,7 +15,7 @@ include mk/logic.mk
 $(SETUP): requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice verilator iverilog yosys signoff; do \
+	@for tool in $(TOOLS); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@touch $@
 

@@ -22,10 +22,12 @@ $(LOGIC_COSIM_SO): $(LOGIC_RTL) $(LOGIC_ROOT)/rtl/cal_sar_cosim.sv
 	    $(LOGIC_ROOT)/rtl/cal_sar_cosim.sv $(LOGIC_RTL)
 	cp $(LOGIC_BUILD)/vlnggen/.so $@
 
-# the reset test and the search bench, each of which must report zero
+# the reset test and the search bench, each of which must run and report zero
 logic-test:
 	mkdir -p $(LOGIC_BUILD)
-	sh $(LOGIC_ROOT)/tests/logic/run_logic.sh | tee $(LOGIC_BUILD)/logic_test.log
+	sh $(LOGIC_ROOT)/tests/logic/run_logic.sh > $(LOGIC_BUILD)/logic_test.log 2>&1 || \
+	  { cat $(LOGIC_BUILD)/logic_test.log; exit 1; }
+	cat $(LOGIC_BUILD)/logic_test.log
 	grep -q '^unknown_outputs = 0$$' $(LOGIC_BUILD)/logic_test.log
 	grep -q '^failures = 0$$' $(LOGIC_BUILD)/logic_test.log
 
