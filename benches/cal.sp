@@ -1,4 +1,4 @@
-kethold calibration: 2 us at mid-scale, calibration from enable, 2 us of zero input after
+kethold calibration: 1.5 us at zero trim, calibration from enable, zero input after
 .include ../cells/kethold.sp
 .include cal_logic.inc
 
@@ -11,10 +11,10 @@ Ecm drive 0 vcm 0 1
 Rinp drive inp 50
 Rinn drive inn 50
 
-* clock and enable; en rises 10 ns after a clock edge
+* clock and enable; en rises 10 ns after a clock edge, once the output common mode has settled (1.4 us at ss)
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 Rclk clk_src clk 50
-Ven en_src 0 pwl(0 0 2.01u 0 2.0102u {vdd})
+Ven en_src 0 pwl(0 0 1.51u 0 1.5102u {vdd})
 Ren en_src en 50
 
 Xdut vdd 0 inp inn outp outn vcm ibias clk trim5 trim4 trim3 trim2 trim1 trim0 half cal ores strobe cmp kethold
@@ -28,16 +28,16 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(done) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)
-tran 0.05n 9.1u 0 0.2n
+tran 0.05n 7.1u 0 0.2n
 
-* held outputs and OTA inputs late in a hold phase, before enable and after done
+* held outputs and OTA inputs late in a hold phase, before enable and four cycles after done
 let vod = v(outp) - v(outn)
 let vid = v(xdut.sump) - v(xdut.sumn)
-meas tran out_before avg vod from=1.87u to=1.898u
-meas tran out_after avg vod from=8.97u to=8.998u
-meas tran in_after avg vid from=8.97u to=8.998u
+meas tran out_before avg vod from=1.37u to=1.398u
+meas tran out_after avg vod from=6.97u to=6.998u
+meas tran in_after avg vid from=6.97u to=6.998u
 meas tran done_at when v(done)=0.9 rise=1
-let done_us = (done_at - 2.0101e-6) * 1e6
+let done_us = (done_at - 1.5101e-6) * 1e6
 let channel_offset_before_mv = abs(out_before) * 1e3
 let channel_offset_after_mv = abs(out_after) * 1e3
 let ota_offset_after_mv = abs(in_after) * 1e3
@@ -45,7 +45,7 @@ let ota_offset_after_mv = abs(in_after) * 1e3
 let code = 0
 let weight = 1
 foreach bit lt0 lt1 lt2 lt3 lt4 lt5
-  meas tran level find v($bit) at=9.0u
+  meas tran level find v($bit) at=7.0u
   let code = code + weight * (level gt 0.9)
   let weight = weight * 2
 end
