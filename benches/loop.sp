@@ -14,9 +14,9 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Xbias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd 0 bias
 
-* trim DAC at mid-scale with the half step on, a zero of trim
+* trim DAC at code 31 with the half step on, a zero of trim
 Vtrimhigh trimhigh 0 {vdd}
-Xtrim trimhigh 0 0 0 0 0 0 trimhigh trimhigh trimhigh trimhigh trimhigh trimhigh 0 itrim foldp foldn vdd 0 trim_dac
+Xtrim 0 trimhigh trimhigh trimhigh trimhigh trimhigh trimhigh 0 0 0 0 0 trimhigh 0 itrim foldp foldn vdd 0 trim_dac
 
 * inputs at the common mode through 50 ohm
 Ein drive 0 vocm 0 1
@@ -46,8 +46,12 @@ Rcm1b cm1bx cm1b 50
 Rcm2 cm2x cm2 50
 Rcm2b cm2bx cm2b 50
 
-* channel in hold: OTA, samplers, CMFB and 1 pF loads
-Xota inp inn outpa outna ctrl foldp foldn vbp vbn vbpc vbnc vfold vsrc vdd 0 ota
+* channel in hold: OTA as its core and four boost amplifiers, samplers, CMFB and 1 pF loads
+Xcore inp inn outpa outna ctrl foldp foldn ncasp ncasn srcp srcn pcasp pcasn vbp vbn vdd 0 ota_core
+Xauxfp vfold foldp ncaspa vbp vbn vbnc vbpc vdd 0 aux_p
+Xauxfn vfold foldn ncasn vbp vbn vbnc vbpc vdd 0 aux_p
+Xauxsp vsrc srcp pcaspa vbp vbn vbpc vdd 0 aux_n
+Xauxsn vsrc srcn pcasn vbp vbn vbpc vdd 0 aux_n
 Xsp vinp outp inp s1 s1b s1e s2 s2b vcmi vdd 0 sampler
 Xsn vinn outn inn s1 s1b s1e s2 s2b vcmi vdd 0 sampler
 Xcmfb outp outn ctrl vocm vbctrl cm1 cm1b cm2 cm2b vdd 0 cmfb
@@ -59,6 +63,26 @@ Vinjp outp outpa dc 0 ac 0
 Iinjp 0 outp dc 0 ac 0
 Vinjn outn outna dc 0 ac 0
 Iinjn 0 outn dc 0 ac 0
+
+* boost-loop probes: voltage in series from the aux output to the cascode gate, current into the gate
+Vinjf ncasp ncaspa dc 0 ac 0
+Iinjf 0 ncasp dc 0 ac 0
+Vinjs pcasp pcaspa dc 0 ac 0
+Iinjs 0 pcasp dc 0 ac 0
+
+* folding-node pole: the cascode gates are pinned to their transient levels once the resistors are
+* lowered, which takes the boost away, and a differential test current into the folding nodes is
+* followed to the output probes with the OTA inputs pinned as well, so the hold loop is open
+Vgncp gncp 0 dc 0
+Rgncp gncp ncasp 1t
+Vgncn gncn 0 dc 0
+Rgncn gncn ncasn 1t
+Vgpcp gpcp 0 dc 0
+Rgpcp gpcp pcasp 1t
+Vgpcn gpcn 0 dc 0
+Rgpcn gpcn pcasn 1t
+Ifoldp 0 foldp dc 0 ac 0
+Ifoldn 0 foldn dc 0 ac 0
 
 * DC pins for .ac
 * The OTA inputs and the boosted flip gates have no DC path in hold, and at 85 C junction
@@ -90,6 +114,7 @@ Rpgn pgn xsn.xflip.g 1t
 
 .control
 save vdd outp outn outpa outna ctrl vocm vbctrl inp inn vcmi xsp.xflip.g xsn.xflip.g Vinjp#branch Vinjn#branch
++ ncasp ncaspa ncasn pcasp pcaspa pcasn foldp foldn Vinjf#branch Vinjs#branch
 
 * settle the SC-CMFB
 tran 0.1n 3.08u
@@ -100,6 +125,14 @@ meas tran inn_end avg v(inn) from=3.05u to=3.08u
 meas tran vcmi_end avg v(vcmi) from=3.05u to=3.08u
 meas tran gp_end avg gpv from=3.05u to=3.08u
 meas tran gn_end avg gnv from=3.05u to=3.08u
+meas tran ncasp_end avg v(ncasp) from=3.05u to=3.08u
+meas tran ncasn_end avg v(ncasn) from=3.05u to=3.08u
+meas tran pcasp_end avg v(pcasp) from=3.05u to=3.08u
+meas tran pcasn_end avg v(pcasn) from=3.05u to=3.08u
+set ncasp_v = "$&ncasp_end"
+set ncasn_v = "$&ncasn_end"
+set pcasp_v = "$&pcasp_end"
+set pcasn_v = "$&pcasn_end"
 
 * hold-state DC from the transient
 let dsp = inp_end - vcmi_end
@@ -136,5 +169,68 @@ meas ac phc find tph at=fc
 let pm_deg = 180 + phc
 let fc_mhz = fc/1e6
 print dc_gain_db fc_mhz pm_deg
+
+* each analysis opens a new plot, so results are carried over in variables from here on
+set fc_hold = "$&fc"
+
+* boost loops in the hold state, each opened at its p-side probe
+alter @Iinjp[acmag] = 0
+alter @Iinjn[acmag] = 0
+alter @Vinjf[acmag] = 1
+ac dec 40 1e6 1e10
+alter @Vinjf[acmag] = 0
+alter @Iinjf[acmag] = 1
+ac dec 40 1e6 1e10
+alter @Iinjf[acmag] = 0
+let tv = -ac3.v(ncaspa)/ac3.v(ncasp)
+let ia = ac4.i(Vinjf)
+let ti = ia/(1 - ia)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = abs(t)
+meas ac fcaux when tmag=1 fall=1
+set fc_aux_p = "$&fcaux"
+
+alter @Vinjs[acmag] = 1
+ac dec 40 1e6 1e10
+alter @Vinjs[acmag] = 0
+alter @Iinjs[acmag] = 1
+ac dec 40 1e6 1e10
+alter @Iinjs[acmag] = 0
+let tv = -ac5.v(pcaspa)/ac5.v(pcasp)
+let ia = ac6.i(Vinjs)
+let ti = ia/(1 - ia)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = abs(t)
+meas ac fcaux when tmag=1 fall=1
+set fc_aux_n = "$&fcaux"
+
+* folding-node pole with the boost taken away
+alter Vgncp dc = $ncasp_v
+alter Vgncn dc = $ncasn_v
+alter Vgpcp dc = $pcasp_v
+alter Vgpcn dc = $pcasn_v
+alter Rgncp = 1
+alter Rgncn = 1
+alter Rgpcp = 1
+alter Rgpcn = 1
+alter Rpsp = 1
+alter Rpsn = 1
+alter @Ifoldp[acmag] = 1
+alter @Ifoldn[acmag] = 1
+alter @Ifoldn[acphase] = 180
+ac dec 40 1e6 1e11
+let hfold = abs(i(Vinjp) - i(Vinjn))/2
+meas ac hfold_ref find hfold at=10e6
+let hfold_pole = hfold_ref/sqrt(2)
+meas ac fold_pole when hfold=hfold_pole fall=1
+
+* each crossover must lie above the hold loop's and below the folding-node pole; above 1 means inside
+let fc_aux_p_mhz = $fc_aux_p/1e6
+let fc_aux_n_mhz = $fc_aux_n/1e6
+let fold_pole_mhz = fold_pole/1e6
+let window_low = min($fc_aux_p, $fc_aux_n)/$fc_hold
+let window_high = fold_pole/max($fc_aux_p, $fc_aux_n)
+let boost_window = min(window_low, window_high)
+print fc_aux_p_mhz fc_aux_n_mhz fold_pole_mhz window_low window_high boost_window
 .endc
 .end
