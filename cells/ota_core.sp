@@ -121,18 +121,4 @@ XMsrcn11 srcn ctrl vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=
 XMsrcn12 srcn ctrl vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ source unit
 XMsrcn13 srcn ctrl vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ source unit
 
-* wire loads
-Cwtail tail vss 6f $ about 30 um of met2 strapping the common-centroid pair
-Cwfoldp foldp vss 4f $ about 20 um of met1 from the pair to the sink
-Cwfoldn foldn vss 4f $ about 20 um of met1 from the pair to the sink
-Cwoutp outp vss 5f $ about 25 um of met2 to the output pin
-Cwoutn outn vss 5f $ about 25 um of met2 to the output pin
-Cwsrcp srcp vss 3f $ about 15 um of met1 between source and cascode
-Cwsrcn srcn vss 3f $ about 15 um of met1 between source and cascode
-Cwctrl ctrl vss 6f $ about 30 um of met2 across both output sources
-Cwncasp ncasp vss 3f $ about 15 um of met1 to the aux_p output
-Cwncasn ncasn vss 3f $ about 15 um of met1 to the aux_p output
-Cwpcasp pcasp vss 3f $ about 15 um of met1 to the aux_n output
-Cwpcasn pcasn vss 3f $ about 15 um of met1 to the aux_n output
-
 .ends ota_core
