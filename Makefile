@@ -39,8 +39,36 @@ check: test
 corners: $(SETUP) logic
 	signoff run $(CONFIG)
 
-layout:
-	@echo "make layout: the drawn OTA core is not built yet (see signoff/pending)" >&2; exit 1
+# The channel's configuration still simulates the core's schematic, so the comparison runs on a
+# copy of it under build/ that gives ota_core its layout.
+CORE_GDS := build/layout/ota_core.gds
+DRAWN := build/layout/kethold_drawn.toml
+
+$(CORE_GDS): scripts/layout_ota_core.py
+	$(PYTHON) scripts/layout_ota_core.py
+
+$(DRAWN): $(CONFIG)
+	@mkdir -p $(@D)
+	printf 'include = "$(CONFIG)"\n\n[[cell]]\nname = "ota_core"\nlayout = "$(CORE_GDS)"\n' > $@
+
+layout: $(SETUP) $(CORE_GDS) $(DRAWN)
+	signoff run signoff/ota_core.toml -j 2
+	@for run in extracted schematic; do \
+	  flag=$$([ $$run = schematic ] && echo --schematic); \
+	  echo "signoff sim $(DRAWN) settle loop --corner $(TYP) -j 2 $$flag"; \
+	  signoff sim $(DRAWN) settle loop --corner $(TYP) -j 2 $$flag --out build/layout/$$run > build/layout/$$run.txt; \
+	  status=$$?; cat build/layout/$$run.txt; [ $$status = 0 ] || exit $$status; \
+	done
+	@printf '\nmake layout: settle and loop at $(TYP)\n%-16s %12s %12s\n' figure extracted schematic
+	@for figure in settle.error_mv loop.pm_deg; do \
+	  bench=$${figure%%.*}; name=$${figure#*.}; values=""; \
+	  for run in extracted schematic; do \
+	    value=$$(grep "^$$bench $(TYP):" build/layout/$$run.txt | tr ' ,' '\n\n' | sed -n "s/^$$name=//p"); \
+	    [ -n "$$value" ] || { echo "no $$figure in build/layout/$$run.txt" >&2; exit 1; }; \
+	    values="$$values $$value"; \
+	  done; \
+	  printf '%-16s %12s %12s\n' $$figure $$values; \
+	done
 
 model-sndr:
 	@echo "make model-sndr: the behavioural model is not built yet (see signoff/pending)" >&2; exit 1

@@ -41,6 +41,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.rows = []
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((int(round(x1)), int(round(x2))))
@@ -94,6 +95,7 @@ class Row:
 
     def __init__(self, drawing, islands, pmos, buses, pad_side):
         self.d, self.islands, self.pmos = drawing, islands, pmos
+        drawing.rows.append(self)
         self.buses = buses          # gate net: "top" or "bottom"
         self.pad_side = pad_side    # side of the dummies' gate ties
         self.y, self.width = islands[0].y, islands[0].width

@@ -91,5 +91,7 @@ make check    # the tests, then signoff run signoff/kethold.toml
 
 Both do their own set-up on a fresh machine (Python packages, the d_cosim library of the logic). `make typ`
 writes the spectrum of its record to `build/typ_spectrum.png`. `make cal` runs the calibration bench at the
-typical corner, and `make corners` the whole sign-off. `make layout` and `make model-sndr` are not built yet and
-say so.
+typical corner, and `make corners` the whole sign-off. `make layout` draws the OTA core with
+`scripts/layout_ota_core.py`, runs `signoff run signoff/ota_core.toml` (DRC, LVS, extraction and the DC gain on the
+extracted core) and prints settle and hold-loop phase margin at the typical corner with the extracted core beside
+the schematic's. `make model-sndr` is not built yet and says so.

@@ -69,5 +69,6 @@ missed at tt and ff.
 
 ## Area
 
-No layout is drawn yet. Counted from the netlists by `scripts/area.py`, the channel holds 870 transistors with
+Only the OTA core is drawn so far: 25.07 by 42.62 um, 1,068 um2 (ota_core.area_um2 of `signoff run
+signoff/ota_core.toml`). Counted from the netlists by `scripts/area.py`, the channel holds 870 transistors with
 1,590 um2 of gate area and 5,600 um2 of MIM capacitance. The plan's estimate with wiring is about 0.018 mm2.
