@@ -4,6 +4,7 @@ CONFIG := signoff/kethold.toml
 TYP := tt_27C_1v80
 PYTHON ?= python3
 SETUP := build/.setup
+CORE_GDS := build/layout/ota_core.gds
 TOOLS := ngspice verilator iverilog yosys openroad magic netgen klayout signoff
 
 .PHONY: all setup logic typ cal corners check test layout model-sndr clean
@@ -21,47 +22,39 @@ $(SETUP): requirements.txt
 
 setup: $(SETUP)
 
-typ: $(SETUP) logic
+typ: $(SETUP) logic $(CORE_GDS)
 	signoff sim $(CONFIG) typ --corner $(TYP)
 	$(PYTHON) -m analysis.record $$(ls -d build/signoff/kethold.sim.typ/spec/typ/*/ | head -n 1)record.txt \
-	  --plot build/typ_spectrum.png --title "make typ: 64 held samples, $(TYP), schematic"
+	  --plot build/typ_spectrum.png --title "make typ: 64 held samples, $(TYP), extracted OTA core"
 	@echo "spectrum: build/typ_spectrum.png"
 
-cal: $(SETUP) logic
+cal: $(SETUP) logic $(CORE_GDS)
 	signoff sim $(CONFIG) cal --corner $(TYP)
 
-test: $(SETUP) logic
+test: $(SETUP) logic $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-test
 
 check: test
 	signoff run $(CONFIG)
 
-corners: $(SETUP) logic
+corners: $(SETUP) logic $(CORE_GDS)
 	signoff run $(CONFIG)
-
-# The channel's configuration still simulates the core's schematic, so the comparison runs on a
-# copy of it under build/ that gives ota_core its layout.
-CORE_GDS := build/layout/ota_core.gds
-DRAWN := build/layout/kethold_drawn.toml
 
 $(CORE_GDS): scripts/layout_ota_core.py
 	$(PYTHON) scripts/layout_ota_core.py
 
-$(DRAWN): $(CONFIG)
-	@mkdir -p $(@D)
-	printf 'include = "$(CONFIG)"\n\n[[cell]]\nname = "ota_core"\nlayout = "$(CORE_GDS)"\n' > $@
-
-layout: $(SETUP) $(CORE_GDS) $(DRAWN)
+# draw and check the core, then settle and loop with its extracted netlist beside its schematic
+layout: $(SETUP) $(CORE_GDS)
 	signoff run signoff/ota_core.toml -j 2
 	@for run in extracted schematic; do \
 	  flag=$$([ $$run = schematic ] && echo --schematic); \
-	  echo "signoff sim $(DRAWN) settle loop --corner $(TYP) -j 2 $$flag"; \
-	  signoff sim $(DRAWN) settle loop --corner $(TYP) -j 2 $$flag --out build/layout/$$run > build/layout/$$run.txt; \
+	  echo "signoff sim $(CONFIG) settle loop --corner $(TYP) -j 2 $$flag"; \
+	  signoff sim $(CONFIG) settle loop --corner $(TYP) -j 2 $$flag --out build/layout/$$run > build/layout/$$run.txt; \
 	  status=$$?; cat build/layout/$$run.txt; [ $$status = 0 ] || exit $$status; \
 	done
 	@printf '\nmake layout: settle and loop at $(TYP)\n%-16s %12s %12s\n' figure extracted schematic
-	@for figure in settle.error_mv loop.pm_deg; do \
+	@for figure in settle.error_mv loop.pm_deg loop.fc_mhz; do \
 	  bench=$${figure%%.*}; name=$${figure#*.}; values=""; \
 	  for run in extracted schematic; do \
 	    value=$$(grep "^$$bench $(TYP):" build/layout/$$run.txt | tr ' ,' '\n\n' | sed -n "s/^$$name=//p"); \
