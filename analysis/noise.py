@@ -14,18 +14,23 @@ RESISTOR = re.compile(r"^onoise_total_(?P<path>r\S+?) = (?P<value>\S+)$")
 TOTAL = re.compile(r"^onoise_total = (?P<value>\S+)$")
 
 # first match wins
-GROUPS = [
+CORE_GROUPS = [
     ("pair", r"\.xcore\.xmin[pn]"),
     ("tail", r"\.xcore\.xmtail"),
     ("sinks", r"\.xcore\.xmsink"),
     ("sources", r"\.xcore\.xmsrc"),
     ("cascodes", r"\.xcore\.xm[np]cas"),
+]
+GROUPS = CORE_GROUPS + [
     ("aux", r"\.xaux"),
     ("trim", r"xtrim\."),
     ("bias", r"xbias\."),
     ("switches", r"xflip|xswin|xme[pn]|xreset"),
     ("source", r"^r"),
 ]
+
+# An extracted core renumbers its devices, so its noise is then one group.
+CORE = r"\.xcore\."
 
 
 def read_noise(path):
@@ -59,7 +64,18 @@ def read_noise(path):
     return total, devices
 
 
-def group_of(device):
+def schematic_core(devices):
+    """True when every core device has its schematic name."""
+    return all(
+        any(re.search(pattern, device) for _, pattern in CORE_GROUPS)
+        for device in devices
+        if re.search(CORE, device)
+    )
+
+
+def group_of(device, detailed=True):
+    if not detailed and re.search(CORE, device):
+        return "core"
     for name, pattern in GROUPS:
         if re.search(pattern, device):
             return name
@@ -71,10 +87,11 @@ def combine(runs):
     power = sum(total ** 2 for total, _ in runs)
     if power <= 0:
         raise RecordError("no noise at all")
-    shares = {name: 0.0 for name, _ in GROUPS + [("other", "")]}
+    detailed = all(schematic_core(devices) for _, devices in runs)
+    shares = {name: 0.0 for name, _ in GROUPS + [("core", ""), ("other", "")]}
     for _, devices in runs:
         for device, value in devices.items():
-            shares[group_of(device)] += value ** 2 / power
+            shares[group_of(device, detailed)] += value ** 2 / power
     return math.sqrt(power), shares
 
 

@@ -66,9 +66,12 @@ Iinj 0 ctrl dc 0 ac 0
 * lowered (100 Mohm on the inputs, 10 Mohm on the gates, both open well below 1 MHz).
 * ctrl has no DC path either, and a pinned value would put the output common mode at a
 * rail through the loop's DC gain, so its 10 Gohm goes to a bench servo on the output
-* common mode, rolled off below 1 mHz.
-Ecm1 cmsense cmhalf outp vocm 0.5
-Ecm2 cmhalf 0 outn vocm 0.5
+* common mode, rolled off below 1 mHz. Its target is vocm for .ac and the running output common
+* mode of the transient for the headroom.
+Ecmref cmref0 0 vocm 0 1
+Vcmshift cmref0 cmref dc 0
+Ecm1 cmsense cmhalf outp cmref 0.5
+Ecm2 cmhalf 0 outn cmref 0.5
 Rcmf cmsense cmf 1
 Ccmf cmf 0 1000
 Epctl pctl vbctrl cmf 0 100
@@ -86,8 +89,41 @@ Epgn pgn0 0 outn 0 1
 Vpgn pgn0 pgn dc {-0.88*vdd}
 Rpgn pgn xsn.xflip.g 1t
 
+* replica probes of the core devices
+* Each is a bench device of the core device's size whose terminals follow the core's nets through
+* noiseless bench sources, so Vds and Vdsat are read without naming a device inside the core,
+* whose devices are renumbered in the extracted netlist.
+Eprvdd prvdd 0 vdd 0 1
+Eprtail prtail 0 xota.xcore.tail 0 1
+Eprinp prinp 0 inp 0 1
+Eprinn prinn 0 inn 0 1
+Eprfoldp prfoldp 0 foldp 0 1
+Eprfoldn prfoldn 0 foldn 0 1
+Eprvbp prvbp 0 vbp 0 1
+Eprvbn prvbn 0 vbn 0 1
+Eproutp proutp 0 outp 0 1
+Eproutn proutn 0 outn 0 1
+Eprncasp prncasp 0 xota.ncasp 0 1
+Eprncasn prncasn 0 xota.ncasn 0 1
+Eprpcasp prpcasp 0 xota.pcasp 0 1
+Eprpcasn prpcasn 0 xota.pcasn 0 1
+Eprsrcp prsrcp 0 xota.srcp 0 1
+Eprsrcn prsrcn 0 xota.srcn 0 1
+Eprctrl prctrl 0 ctrl 0 1
+Xprtail prtail prvbp prvdd prvdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xprinp prfoldp prinp prtail prtail sky130_fd_pr__pfet_01v8 W=20 L=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xprinn prfoldn prinn prtail prtail sky130_fd_pr__pfet_01v8 W=20 L=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xprsinkp prfoldp prvbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprsinkn prfoldn prvbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprncasp proutp prncasp prfoldp 0 sky130_fd_pr__nfet_01v8 W=15 L=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xprncasn proutn prncasn prfoldn 0 sky130_fd_pr__nfet_01v8 W=15 L=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xprpcasp proutp prpcasp prsrcp prsrcp sky130_fd_pr__pfet_01v8 W=30 L=0.18 ad=8.7 as=8.7 pd=60.58 ps=60.58
+Xprpcasn proutn prpcasn prsrcn prsrcn sky130_fd_pr__pfet_01v8 W=30 L=0.18 ad=8.7 as=8.7 pd=60.58 ps=60.58
+Xprsrcp prsrcp prctrl prvdd prvdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xprsrcn prsrcn prctrl prvdd prvdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 .control
-save vdd outp outn ctrl ctrlc vocm vbctrl inp inn vcmi xsp.xflip.g xsn.xflip.g xcmfb.topp Vinj#branch
+save vdd outp outn ctrl ctrlc vocm vbctrl inp inn vcmi foldp xota.ncasp xota.srcp xota.pcasp xota.xcore.tail xsp.xflip.g xsn.xflip.g xcmfb.topp Vinj#branch
 
 * settle the SC-CMFB
 tran 0.1n 3.08u
@@ -143,5 +179,40 @@ meas ac phc find tph at=fc
 let pm_deg = 180 + phc
 let fc_mhz = fc/1e6
 print dc_gain_db fc_mhz pm_deg
+
+* headroom in the hold state with the outputs at the running common mode
+op
+let vocm_dc = v(vocm)
+alter Vcmshift dc = vocm_dc - tran1.ocm
+op
+let ocm_op = (v(outp)+v(outn))/2
+let ocm_run = tran1.ocm
+print ocm_op ocm_run
+let headroom = 10
+foreach dev xprtail xprinp xprinn xprpcasp xprpcasn xprsrcp xprsrcn xota.xauxfp.xmtail xota.xauxfp.xmin1 xota.xauxfp.xmin2 xota.xauxfp.xmtopa xota.xauxfp.xmtopb xota.xauxfp.xmpcasa xota.xauxfp.xmpcasb xota.xauxfn.xmtail xota.xauxfn.xmin1 xota.xauxfn.xmin2 xota.xauxfn.xmtopa xota.xauxfn.xmtopb xota.xauxfn.xmpcasa xota.xauxfn.xmpcasb xota.xauxsp.xmtopa xota.xauxsp.xmtopb xota.xauxsp.xmpcasa xota.xauxsp.xmpcasb xota.xauxsn.xmtopa xota.xauxsn.xmtopb xota.xauxsn.xmpcasa xota.xauxsn.xmpcasb
+  let vds = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  let hr = vds - vdsat
+  if hr < 0.08
+    echo $dev vds $&vds vdsat $&vdsat
+  end
+  if hr < headroom
+    let headroom = hr
+  end
+end
+foreach dev xprsinkp xprsinkn xprncasp xprncasn xota.xauxfp.xmsinka xota.xauxfp.xmsinkb xota.xauxfp.xmncasa xota.xauxfp.xmncasb xota.xauxfn.xmsinka xota.xauxfn.xmsinkb xota.xauxfn.xmncasa xota.xauxfn.xmncasb xota.xauxsp.xmtail xota.xauxsp.xmin1 xota.xauxsp.xmin2 xota.xauxsp.xmbota xota.xauxsp.xmbotb xota.xauxsn.xmtail xota.xauxsn.xmin1 xota.xauxsn.xmin2 xota.xauxsn.xmbota xota.xauxsn.xmbotb
+  let vds = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vds])
+  let vdsat = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let hr = vds - vdsat
+  if hr < 0.08
+    echo $dev vds $&vds vdsat $&vdsat
+  end
+  if hr < headroom
+    let headroom = hr
+  end
+end
+let headroom_mv = 1000*headroom
+print headroom_mv
+print v(outp) v(outn) v(inp) v(inn) v(ctrl) v(vocm) v(foldp) v(xota.ncasp) v(xota.srcp) v(xota.pcasp) v(xota.xcore.tail)
 .endc
 .end

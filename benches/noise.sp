@@ -8,6 +8,8 @@ kethold noise estimate: sampled noise on Cs and hold-phase output noise from .no
 * a floating capacitor. Here each closed switch is its main device pair with the gate held at the source
 * level plus vdd by a noiseless bench source, and each open switch is left out. The CMFB is its two fixed
 * capacitors, with ctrl set at DC by a servo through 1 GH that is open at every frequency of the analysis.
+* The summing nodes have no DC path in hold either. Each is tied through a noiseless 1 Tohm to a bench
+* source at vcmi, moved by a differential servo on the outputs that is rolled off below 1 mHz.
 
 * supply and bias, trim at mid-scale with the half step on
 Vdd vdd 0 {vdd}
@@ -31,6 +33,15 @@ XCcn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xcompare outp outn 0 decision vdd 0 comparator
 Xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* DC path of the summing nodes
+Eerr err 0 outp outn 1
+Rservo err sd 1 noisy=0
+Cservo sd 0 1000
+Epsump psump vcmi sd 0 500
+Epsumn psumn vcmi sd 0 -500
+Rpsump psump sump 1t noisy=0
+Rpsumn psumn sumn 1t noisy=0
 
 * common-mode servo for the DC point only
 Ecm1 cmhalf 0 outp vocm 0.5
@@ -72,6 +83,21 @@ Esservo sservo vbctrl scmerr 0 100
 Lsservo sservo sctrl 1e9
 
 .control
+* DC levels of the hold circuit, to hold against a clocked transient's
+op
+let sum_op = (v(sump)+v(sumn))/2
+let ocm_op = (v(outp)+v(outn))/2
+let vod_op_mv = 1000*(v(outp)-v(outn))
+let ctrl_op = v(ctrl)
+let fold_op = v(foldp)
+let tail_op = v(xota.xcore.tail)
+let ncas_op = v(xota.ncasp)
+let pcas_op = v(xota.pcasp)
+let src_op = v(xota.srcp)
+let vocm_op = v(vocm)
+let vcmi_op = v(vcmi)
+print sum_op vcmi_op ocm_op vocm_op vod_op_mv ctrl_op fold_op tail_op ncas_op pcas_op src_op
+
 * noise counted from 1 kHz, 1/f included
 noise v(sampled) Vinp dec 20 1k 20G 1
 setplot noise2

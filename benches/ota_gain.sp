@@ -40,7 +40,7 @@ Ccm cmf 0 1000
 Ectrl ctrl vbctrl cmf 0 100
 
 .control
-save outp outn inp inn ctrl vbctrl vocm vcmi vfold foldp vsrc vbpc vbnc
+save outp outn inp inn
 let gains = vector(3)
 let targets = vector(3)
 let targets[0] = 0
@@ -58,37 +58,5 @@ while k < 3
 end
 let gain_db = vecmin(gains)
 print gain_db
-
-* headroom at the nominal point
-alter Vtarget dc = 0
-op
-let headroom = 10
-foreach dev xota.xcore.xmtail1 xota.xcore.xminp1 xota.xcore.xminp2 xota.xcore.xminp3 xota.xcore.xminp4 xota.xcore.xminn1 xota.xcore.xminn2 xota.xcore.xminn3 xota.xcore.xminn4 xota.xcore.xmpcasp xota.xcore.xmpcasn xota.xcore.xmsrcp1 xota.xcore.xmsrcn1 xota.xauxfp.xmtail xota.xauxfp.xmin1 xota.xauxfp.xmin2 xota.xauxfp.xmtopa xota.xauxfp.xmtopb xota.xauxfp.xmpcasa xota.xauxfp.xmpcasb xota.xauxfn.xmtail xota.xauxfn.xmin1 xota.xauxfn.xmin2 xota.xauxfn.xmtopa xota.xauxfn.xmtopb xota.xauxfn.xmpcasa xota.xauxfn.xmpcasb xota.xauxsp.xmtopa xota.xauxsp.xmtopb xota.xauxsp.xmpcasa xota.xauxsp.xmpcasb xota.xauxsn.xmtopa xota.xauxsn.xmtopb xota.xauxsn.xmpcasa xota.xauxsn.xmpcasb
-  let vds = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
-  let hr = vds - vdsat
-  let id = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[id])
-  if hr < 0.08
-    echo $dev vds $&vds vdsat $&vdsat id $&id
-  end
-  if hr < headroom
-    let headroom = hr
-  end
-end
-foreach dev xota.xcore.xmsinkp1 xota.xcore.xmsinkn1 xota.xcore.xmncasp xota.xcore.xmncasn xota.xauxfp.xmsinka xota.xauxfp.xmsinkb xota.xauxfp.xmncasa xota.xauxfp.xmncasb xota.xauxfn.xmsinka xota.xauxfn.xmsinkb xota.xauxfn.xmncasa xota.xauxfn.xmncasb xota.xauxsp.xmtail xota.xauxsp.xmin1 xota.xauxsp.xmin2 xota.xauxsp.xmbota xota.xauxsp.xmbotb xota.xauxsn.xmtail xota.xauxsn.xmin1 xota.xauxsn.xmin2 xota.xauxsn.xmbota xota.xauxsn.xmbotb
-  let vds = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vds])
-  let vdsat = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-  let hr = vds - vdsat
-  let id = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[id])
-  if hr < 0.08
-    echo $dev vds $&vds vdsat $&vdsat id $&id
-  end
-  if hr < headroom
-    let headroom = hr
-  end
-end
-let headroom_mv = 1000*headroom
-print headroom_mv
-print v(outp) v(outn) v(ctrl) v(vbctrl) v(vocm) v(vcmi) v(vfold) v(foldp) v(vsrc) v(vbpc) v(vbnc)
 .endc
 .end

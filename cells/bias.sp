@@ -38,16 +38,31 @@ XMtrim itrim vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.
 XMdivtop mid mid vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short so it still carries 0.65 uA at ss -20C and vocm starts up in ns, 78 uA at ff 1.98 V
 XMdivbot vss vss mid mid sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMdivtop
 
-* vocm buffer, unity gain
-XMbuftail1 buftail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, two give 20 uA to restore 0.2 pC of switch charge within a refresh phase
+* vocm buffer, two stages in unity gain
+* The refresh switches of the CMFB draw about 2 uA on average from vocm, and a single stage
+* with a closed-loop output resistance near 1/gm left vocm about 17 mV low under them.
+XMbuftail1 buftail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, two give 20 uA
 XMbuftail2 buftail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second tail unit
-XMbufin1 bufd mid buftail vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low Vgs so the tail keeps headroom at ss
-XMbufin2 vocm vocm buftail vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMbufin1
+XMbufin1 bufd vocm buftail vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback side, wide for a low Vgs so the tail keeps headroom at ss
+XMbufin2 bufx mid buftail vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMbufin1
 XMbufld1 bufd bufd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain and low mirror offset
-XMbufld2 vocm bufd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMbufld1
+XMbufld2 bufx bufd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMbufld1
+XMbufout vocm bufx vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 uA at the loads' W/L density, so bufx sits at bufd and leaves no systematic offset
+XMbufsink1 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, ten give 100 uA, so the second pole is near 60 MHz with 2 pF
+XMbufsink2 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufsink3 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufsink4 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufsink5 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufsink6 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufsink7 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufsink8 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufsink9 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufsink10 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
+XMbufrz bufz vdd bufx vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, a few kohm above 1/gm of XMbufout, so the Miller zero lies in the left half-plane
+XCbufc bufz vocm sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF Miller, crossover 22 to 38 MHz and margin 70 to 89 degrees over the corners
 
 * decoupling
-XCvocm vocm vss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF holds the dip from the CMFB refresh switches near 0.1 V, also the buffer's dominant pole
+XCvocm vocm vss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF holds the dip from the CMFB refresh switches near 0.1 V until the buffer restores it
 XCvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF against the bottom-plate switch charge
 XCvbctrl vbctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF against the CMFB refresh charge
 XCvbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 0.25 pF
@@ -64,6 +79,8 @@ Cwitrim itrim vss 5f $ about 25 um of met2 to the trim DAC
 Cwtailrep tailrep vss 0.5f $ a shared diffusion and 2 um of met1
 Cwbuftail buftail vss 1f $ about 5 um of met1
 Cwbufd bufd vss 1f $ about 5 um of met1
+Cwbufx bufx vss 2f $ about 10 um of met1 to the output device
+Cwbufz bufz vss 1f $ about 5 um of met1
 Cwmid mid vss 1f $ about 5 um of met1
 Cwvocm vocm vss 20f $ about 100 um of met2 to the CMFB and the pin
 Cwvcmi vcmi vss 20f $ about 100 um of met2 to both samplers

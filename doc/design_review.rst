@@ -25,8 +25,8 @@ First round
      - high
      - The OTA inputs sit at vcmi, about 0.15 V. The input pair is near minimum length, aux_n drives the PMOS
        cascode gate from a plain NMOS sink, and aux_p uses near-minimum-length inputs.
-     - ``ota_gain`` (its ``headroom_mv`` figure is the least Vds - Vdsat over the OTA's devices), ``settle``
-       and ``loop`` at ss_m20C_1v62.
+     - ``cm_loop`` (its ``headroom_mv`` figure is the least Vds - Vdsat over the OTA's devices in hold, at
+       the running output common mode), ``settle`` and ``loop`` at ss_m20C_1v62.
    * - 2
      - A transmission gate at vocm has both devices off between about 0.72 and 1.05 V at the slow cold corner.
        The flip switch then adds a pole near 25 MHz to the hold loop, the output reset leaves part of the last
@@ -102,6 +102,7 @@ Second round
        sag under a 1 uA load, which is less than the case estimated but eats a quarter of the 50 mV headroom
        margin, and longer diodes make it much worse. No row checked the running output common mode.
      - medium
-     - The divider is buffered by a small unity-gain amplifier biased from ibias, which drives vocm and vcm.
+     - The divider is buffered by a two-stage unity-gain amplifier biased from ibias, which drives vocm and
+       vcm.
      - ``cm_loop`` prints ``ocm_error_mv`` and ``vocm_error_mv``, the running output common mode and vocm
        against vdd/2 with the CMFB clocked, as rows of the project's configuration at every corner.

@@ -59,3 +59,22 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise.main(["absent.txt"]) == 1
+
+
+def test_extracted_core_is_one_group(tmp_path):
+    sample = noise.read_noise(write(tmp_path / "s.txt", 30e-6, [("xminp1", 30e-6)]))
+    hold = noise.read_noise(write(tmp_path / "h.txt", 40e-6, [("x17", 30e-6), ("x3", 20e-6), ("xmsinkp", 10e-6)]))
+    hold[1]["xdut.xota.xauxfp.xmsinka"] = 10e-6
+    total, shares = noise.combine([sample, hold])
+    assert total == pytest.approx(50e-6)
+    assert shares["core"] == pytest.approx((30 ** 2 + 30 ** 2 + 20 ** 2 + 10 ** 2) / 2500)
+    assert shares["aux"] == pytest.approx(0.04)
+    assert shares["pair"] == shares["sinks"] == 0
+
+
+def test_schematic_core_keeps_its_groups(tmp_path):
+    hold = noise.read_noise(write(tmp_path / "h.txt", 50e-6, [("xminp1", 30e-6), ("xmsinkp", 40e-6)]))
+    _, shares = noise.combine([hold])
+    assert shares["pair"] == pytest.approx(0.36)
+    assert shares["sinks"] == pytest.approx(0.64)
+    assert shares["core"] == 0
