@@ -11,9 +11,9 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Xbias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd 0 bias
 
-* trim DAC at mid-scale with the half step on, a zero of trim
+* trim DAC at code 31 with the half step on, a zero of trim
 Vtrimhigh trimhigh 0 {vdd}
-Xtrim trimhigh 0 0 0 0 0 0 trimhigh trimhigh trimhigh trimhigh trimhigh trimhigh 0 itrim foldp foldn vdd 0 trim_dac
+Xtrim 0 trimhigh trimhigh trimhigh trimhigh trimhigh trimhigh 0 0 0 0 0 trimhigh 0 itrim foldp foldn vdd 0 trim_dac
 
 * amplifier and its 1 pF loads
 Xota inp inn outp outn ctrl foldp foldn vbp vbn vbpc vbnc vfold vsrc vdd 0 ota
