@@ -32,8 +32,10 @@ Xdut vdd 0 inp inn outp outn vcm ibias clk trim5 trim4 trim3 trim2 trim1 trim0 h
 Xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* KLU runs these transients about 1.5 times faster than the default solver
-.option klu
+* KLU runs these transients about 1.5 times faster than the default solver.
+* reltol is 1e-4 because at the default 1e-3 the charge that Cr keeps when the CMFB refresh switches open
+* came out up to 20 mV apart from cycle to cycle, and the output common mode wandered by 16 mV.
+.option klu reltol=1e-4
 
 .control
 save v(clk_src) v(outp) v(outn) v(vcm) v(xdut.vcmi) v(xdut.ctrl) v(xdut.foldp) v(xdut.foldn) v(xdut.xota.srcp) v(xdut.xota.srcn) v(xdut.xota.ncasp) v(xdut.xota.pcasp)
