@@ -5,7 +5,7 @@ TYP := tt_27C_1v80
 PYTHON ?= python3
 SETUP := build/.setup
 
-.PHONY: all setup logic typ cal corners check test layout model-sndr clean
+.PHONY: all setup logic typ cal corners crossings check test layout model-sndr clean
 
 all: logic
 
@@ -38,6 +38,18 @@ check: test
 
 corners: $(SETUP) logic
 	signoff run $(CONFIG)
+
+# crossings of supply, temperature, process and passives, outside CI
+CROSSINGS := crossings/kethold.toml
+CROSSING_BENCHES := sampler ota_gain boost_loop cm_loop loop settle trim_step trim_dac comparator cosim_smoke startup
+CROSSING_CORNERS := ss_m20C_1v98,ff_85C_1v62,ss_85C_1v62,ff_m20C_1v98,ff_85C_1v98_rchigh,ss_m20C_1v62_rclow
+CROSSING_RUN := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out build/signoff/crossings
+
+crossings: $(SETUP) logic
+	@date -u +%Y-%m-%d > build/crossings.date
+	$(CROSSING_RUN) > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
+	  $(PYTHON) scripts/crossings_table.py build/signoff/crossings --log build/crossings.log \
+	    --command "$(CROSSING_RUN)" --date "$$(cat build/crossings.date)" || exit 1; exit $$status
 
 layout:
 	@echo "make layout: the drawn OTA core is not built yet (see signoff/pending)" >&2; exit 1

@@ -91,5 +91,6 @@ make check    # the tests, then signoff run signoff/kethold.toml
 
 Both do their own set-up on a fresh machine (Python packages, the d_cosim library of the logic). `make typ`
 writes the spectrum of its record to `build/typ_spectrum.png`. `make cal` runs the calibration bench at the
-typical corner, and `make corners` the whole sign-off. `make layout` and `make model-sndr` are not built yet and
-say so.
+typical corner, and `make corners` the whole sign-off. `make crossings` runs each block's shortest bench at the
+crossings of supply, temperature, process and passives that the three corners leave out (`crossings/kethold.toml`,
+outside CI) and writes `doc/crossings.md`. `make layout` and `make model-sndr` are not built yet and say so.
