@@ -74,7 +74,7 @@ crossings: $(SETUP) logic $(CORE_GDS)
 	@date -u +%Y-%m-%d > build/crossings.date
 	$(CROSSING_RUN) > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 	  $(PYTHON) scripts/crossings_table.py build/signoff/crossings --log build/crossings.log \
-	    --command "$(CROSSING_RUN)" --date "$$(cat build/crossings.date)" || exit 1; exit $$status
+	    --benches "$(CROSSING_BENCHES)" --command "$(CROSSING_RUN)" --date "$$(cat build/crossings.date)" || exit 1; exit $$status
 
 model-sndr:
 	@echo "make model-sndr: the behavioural model is not built yet (see signoff/pending)" >&2; exit 1

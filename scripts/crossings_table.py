@@ -15,8 +15,8 @@ class TableError(Exception):
 
 
 def read_config(path):
-    """(corners, benches, rows) of a configuration, with the rows of the files it includes.
-    The corners are the file's own, which are the crossings, not those of the included limits."""
+    """(corners, rows) of a configuration, with the rows of the files it includes.
+    The corners are the file's own, which are the crossings, not those of the included channel."""
     path = Path(path)
     try:
         own = tomllib.loads(path.read_text())
@@ -25,11 +25,11 @@ def read_config(path):
     rows = []
     included = own.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        rows += read_config(ROOT / name if not Path(name).is_absolute() else name)[2]
-    rows += own.get("spec", [])
+        rows += read_config(ROOT / name if not Path(name).is_absolute() else name)[1]
+    # rows pinned to a crossing with at = {...} are crossings themselves and stay out
+    rows += [row for row in own.get("spec", []) if "at" not in row]
     corners = [corner["name"] for corner in own.get("corner", [])]
-    benches = [bench["name"] for bench in own.get("bench", [])]
-    return corners, benches, rows
+    return corners, rows
 
 
 def read_values(path):
@@ -145,8 +145,9 @@ def write(path, command, date, lines, failures):
         "# Crossings",
         "",
         "Each block's shortest bench at the crossings of supply, temperature, process and passives that the three "
-        "sign-off corners leave out. Every figure is from the schematic, with junction areas and estimated wire loads, "
-        "without mismatch. The rows and limits are those of the channel's configuration.",
+        "sign-off corners leave out, without mismatch. Benches that hold the OTA core simulate its extracted netlist, and "
+        "every other block is its schematic with junction areas and estimated wire loads. The rows and limits are "
+        "those of the channel's configuration.",
         "",
         f"The table comes from `{command}`, run on {date}.",
         "",
@@ -164,6 +165,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the folder of the signoff sim run")
     parser.add_argument("--config", default=str(ROOT / "crossings" / "kethold.toml"))
+    parser.add_argument("--benches", required=True, help="the benches of the run, with spaces between them")
     parser.add_argument("--log", help="what signoff sim printed (default: sim.log in the run folder)")
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--date", required=True)
@@ -171,11 +173,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     run = Path(arguments.run)
     try:
-        config = read_config(arguments.config)
-        if not config[0] or not config[1]:
-            raise TableError(f"{arguments.config}: no corner or no bench of its own")
+        corners, rows = read_config(arguments.config)
+        benches = arguments.benches.split()
+        if not corners or not benches:
+            raise TableError(f"{arguments.config}: no corner of its own, or no bench given")
+        config = (corners, benches, rows)
         values = read_values(run / "spec" / "values.csv")
-        runs = read_log(arguments.log or run / "sim.log", config[1], config[0])
+        runs = read_log(arguments.log or run / "sim.log", benches, corners)
         lines, failures = build(config, values, runs)
     except TableError as error:
         print(f"crossings_table: {error}", file=sys.stderr)

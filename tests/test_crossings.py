@@ -107,19 +107,17 @@ def test_garbled_values_fail(tmp_path):
 
 
 def test_missing_run_folder_fails(tmp_path):
-    assert crossings_table.main([str(tmp_path / "absent"), "--command", "make crossings", "--date", "today",
+    assert crossings_table.main([str(tmp_path / "absent"), "--benches", "ota_gain", "--command", "make crossings",
+                                 "--date", "today",
                                  "--out", str(tmp_path / "crossings.md")]) == 1
     assert not (tmp_path / "crossings.md").exists()
 
 
-def test_rows_and_benches_follow_the_channel():
+def test_crossings_take_the_channel_rows():
     channel = tomllib.loads((ROOT / "signoff" / "kethold.toml").read_text())
     crossings = tomllib.loads((ROOT / "crossings" / "kethold.toml").read_text())
-    assert crossings["include"] == channel["include"]
-    assert crossings["library"] == channel["library"]
-    # rows pinned to a crossing with at = {...} are themselves crossings and stay out
-    assert crossings["spec"] == [row for row in channel["spec"] if "at" not in row]
-    benches = {bench["name"]: bench for bench in channel["bench"]}
-    for bench in crossings["bench"]:
-        assert bench == benches[bench["name"]]
-    assert not {"cal", "record", "typ", "noise"} & {bench["name"] for bench in crossings["bench"]}
+    assert crossings["include"] == "signoff/kethold.toml"
+    assert not {"spec", "bench", "library", "cell"} & set(crossings)
+    corners, rows = crossings_table.read_config(ROOT / "crossings" / "kethold.toml")
+    assert corners and not {corner["name"] for corner in channel.get("corner", [])} & set(corners)
+    assert {row["name"] for row in rows} == {row["name"] for row in channel["spec"] if "at" not in row}
