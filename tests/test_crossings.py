@@ -120,4 +120,7 @@ def test_crossings_take_the_channel_rows():
     assert not {"spec", "bench", "library", "cell"} & set(crossings)
     corners, rows = crossings_table.read_config(ROOT / "crossings" / "kethold.toml")
     assert corners and not {corner["name"] for corner in channel.get("corner", [])} & set(corners)
-    assert {row["name"] for row in rows} == {row["name"] for row in channel["spec"] if "at" not in row}
+    _, channel_rows = crossings_table.read_config(ROOT / "signoff" / "kethold.toml")
+    assert rows == channel_rows
+    assert {row["name"] for row in channel["spec"] if "at" not in row} <= {row["name"] for row in rows}
+    assert not [row for row in rows if "at" in row]
