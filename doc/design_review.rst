@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn. Each reviewer worked concrete cases through it at the
 worst corner, with real loads, and reported only faults that could be shown. The plan was fixed after each
 round, and no requirement was eased. The table keeps what was found, how it was fixed, and which bench or
-run now covers it. A second round read the fixed plan against the specification.
+run now covers it. A second round read the fixed plan against the specification, and a third round read the
+first whole channel and its results.
 
 First round
 -----------
@@ -91,10 +92,12 @@ Second round
        cascode gates of a drawn core can take several degrees off the margin while every row still passes.
        DRC and LVS were not gated at all.
      - high
-     - The drawn ota_core gets a configuration of kind analog, which requires DRC and LVS and simulates the
-       extracted netlist, with ``settle`` and ``hold_pm`` run on it at every corner. The schematic rows stay
-       in the models configuration. The core is not drawn yet, so the extracted rows are open items.
-     - Listed in ``signoff/pending`` until the layout lands.
+     - The core is drawn by ``scripts/layout_ota_core.py``. Its own configuration, of kind analog, runs DRC
+       (KLayout and Magic) and LVS (netgen) on it and holds its DC gain on the extracted netlist at every
+       corner. In the models configuration of the channel the core carries its layout, so every bench that
+       holds it, ``settle`` and ``loop`` among them, simulates the extracted core at every corner.
+     - ``signoff/ota_core.toml`` (DRC, LVS, DC gain) and ``settle`` and ``hold_pm`` in
+       ``signoff/kethold.toml``.
    * - 9
      - The vocm divider and the vcm port have no drive for switched loads. Every bootstrapped switch on vocm
        takes its gate charge from it each cycle, about 1 uA at 10 MHz for two. A simulation of the planned
@@ -106,3 +109,73 @@ Second round
        vcm.
      - ``cm_loop`` prints ``ocm_error_mv`` and ``vocm_error_mv``, the running output common mode and vocm
        against vdd/2 with the CMFB clocked, as rows of the project's configuration at every corner.
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At tt_27C_1v80 the output common mode, read late in each hold, wandered between 893 and 909 mV from
+       cycle to cycle at the end of the start-up run while ctrl held within 1 mV, so the start-up row could
+       not be met. Through the output sources 1 mV of ctrl is worth far more than 16 mV of output common
+       mode, so a steady ctrl does not clear the CMFB.
+     - medium
+     - The CMFB is periodic. At the default reltol of 1e-3 the solver crossed the turn-off of the vocm-side
+       refresh switch, where the switch's gate charge lands on the floating Cr, in one or two steps and left
+       a different charge on Cr each cycle. The start-up bench now runs at reltol 1e-4, at which Cr holds the
+       same charge every cycle and three solver settings agree within 0.2 mV.
+     - ``startup`` at every corner.
+   * - 11
+     - The plan places each boost loop's crossover between the hold loop's crossover and the main OTA's
+       folding-node pole, but no figure showed it. A boost amplifier that crosses below the hold loop leaves a
+       slow doublet in the settling, and one above the folding-node pole loses its margin.
+     - medium
+     - ``loop`` opens each boost loop at a probe in the hold state of the channel and measures its crossover,
+       and measures the folding-node pole with the boost taken away and the hold loop open. The least ratio
+       of a crossover to the window's edges is a row.
+     - ``boost_window`` (at least 1) at every corner.
+   * - 12
+     - The vocm buffer sat 21 to 22 mV off vdd/2 at every corner, the running output common mode was 11 mV
+       low at ss_m20C_1v62, and the OTA headroom, 51 mV there, was measured with the outputs at an ideal
+       vocm rather than where the clocked CMFB holds them.
+     - medium
+     - About 17 mV came from the refresh switches' average current into the buffer's 1/gm output resistance
+       and about 4 mV from the Vds mismatch of its mirror. The buffer now has a second stage, with its own
+       loop margin as a row, and the headroom is read in ``cm_loop`` in the hold state with the outputs servoed
+       to the running common mode of the clocked transient, through replica probe devices so that it needs no
+       device names inside the extracted core.
+     - ``vocm_level``, ``output_cm``, ``ota_headroom`` and ``vocm_pm`` at every corner.
+   * - 13
+     - After the search the half-step element was off, so the levels that the channel could end on lay half a
+       step off the grid that holds zero. A channel with no offset ended half a step off, 0.41 mV at
+       ff_85C_1v98, which is most of the 0.6 mV budget before mismatch.
+     - medium
+     - The search runs with the element off, so its thresholds fall on half steps, and the element is on
+       in reset and after done. Because the search keeps the highest code whose trial still reads low, the
+       element must then move the trim the way a higher code does, so it now steers to foldp, and zero trim
+       is code 31 with the element on.
+     - The logic bench at zero offset and just either side of half a step, ``half_step`` in ``trim_dac``,
+       and ``cal`` without mismatch at every corner.
+   * - 14
+     - A whole CI run took 45 minutes against the 30 that CI aims at, most of it the 27 calibration runs.
+     - low
+     - The calibration bench starts its search after 1.5 us instead of 2 us, once the output common mode has
+       settled at the slow corner, and reads the offsets four cycles after done instead of two
+       microseconds after it.
+     - The wall time of the whole CI run, kept in ``doc/notes/ci-time.md``.
+   * - 15
+     - The crossings of the specification's ranges put 85 C with 1.62 V, which no sign-off corner does. There
+       the OTA's gain over +-0.3 V per side falls to 74.5 dB (slow devices) and 75.5 dB (fast devices), and the
+       cascode of the aux_p output stage leaves saturation at the slow one.
+     - medium
+     - Not fixed yet. The aux_p output cascode keeps vbpc + Vth - vout whatever its width, so the fix lies in
+       the cascode levels of the OTA and its boost amplifiers, not in a device size.
+     - ``ota_gain_85C_1v62`` and ``ota_headroom_85C_1v62``, open in ``signoff/pending``, and ``make crossings``.
