@@ -20,3 +20,9 @@ hold-loop and gain-boost margins stayed above 66 degrees. The fix belongs in the
 amplifiers' headroom budget (wider cascodes or lower cascode levels at high temperature), which is larger than a
 crossings run should change, so both cases are kept as rows of the channel's configuration at 85 C and 1.62 V on
 the ss and ff corners and stay open in the pending list.
+
+A wider aux_p output cascode would not help. Its source sits at vbpc + Vsg and its margin is that minus the
+output level and its Vdsat, which in strong inversion comes to vbpc + |Vth| - vout whatever its width. The
+margin has to come from the levels: a lower NMOS cascode gate (a wider or shorter core cascode, which lowers
+the aux_p output) or a cascode bias of the aux_p's own, away from the vbpc that also sets vsrc for the output
+sources, which keep only 61 mV at this crossing.
