@@ -28,56 +28,72 @@ Every leaf is one hand-written SPICE subcircuit in `cells/` (the trim DAC and th
 the scripts beside them in `scripts/`). `cells/ota.sp` and `cells/kethold.sp` are the levels above. The search is
 `rtl/cal_sar.sv`, simulated inside ngspice through d_cosim and Verilator.
 
+The OTA core is drawn by `scripts/layout_ota_core.py`, one klayout.db script with the input pair in common
+centroid, interdigitated sinks and output sources with dummies, mirrored cascodes and guard rings. It is checked
+on its own by `signoff/ota_core.toml` (DRC in KLayout and Magic, LVS in netgen, capacitance extraction), and
+every channel bench that holds the core simulates its extracted netlist.
+
+![The drawn OTA core](doc/ota_core_layout.png)
+
 ## Results
 
-The table is `spec/table.md` of the CI run of `signoff run signoff/kethold.toml` on commit ef845e6 (45 minutes
-on 8 cores), the circuit as it stands. Every figure is from the schematic, with junction areas and estimated wire
-loads, at the corners tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, and over 8 fixed-seed mismatch samples at each
-where a row says so. No figure is from an extracted layout or from the behavioural model yet. The start-up row
-is shown as not measured because at tt_27C_1v80 a node was still moving at the end of the run. At ss_m20C_1v62
-and ff_85C_1v98 it gave 1.40 and 1.10 us. It is open, as are the model rows and the noise stretch row, in
-`signoff/pending`.
+The table is `spec/table.md` of the CI run of `signoff run signoff/kethold.toml` on commit 6f2bbf6 (54 minutes for
+the whole of CI on 8 cores), at the corners tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, and over fixed-seed
+mismatch samples where a row says so. The View column says what was simulated. In rows marked "extracted core" the
+bench holds the OTA core, and the core is its extracted netlist from the drawn layout while every other block is
+its schematic with junction areas and estimated wire loads. Rows marked "schematic" hold no OTA core. signoff's own
+status column reads "on the schematic" for every row of this configuration, but the netlists in the run folders
+hold the extracted core. The two rows at 85 C and 1.62 V are crossings that the three corners
+leave out (`doc/crossings.md`). They are missed and open in `signoff/pending`, as are the model rows and the noise
+stretch row. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
+87.9 to 90.7 dB of DC gain on the extracted core, 1,068 um2).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Output error 40 ns into hold against its value at the end of a 500 ns hold, after a -0.6 to +0.6 V differential step | at most 0.6 | 0.002 | mV | ss_m20C_1v62 | 0.0005 | 0.002 | met on the schematic |
-| OTA DC gain, least over a swing of +-0.3 V per side | at least 80 | 87.026 | dB | ff_85C_1v98 | 87.026 | 90.529 | met on the schematic |
-| Hold-loop phase margin | at least 60 | 82.99 | deg | ff_85C_1v98 | 82.99 | 84.663 | met on the schematic |
-| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record | at least 62 | 82.656 | dB | ff_85C_1v98 | 82.656 | 87.455 | met on the schematic |
-| OTA input-referred offset after calibration, magnitude, fixed-seed mismatch | at most 0.6 | 0.45382 | mV | ff_85C_1v98 sample 7 | 0.011522 | 0.45382 | met on the schematic |
-| Calibration done, from the rising edge of enable | at most 10 | 5.0904 | us | ss_m20C_1v62 | 5.0903 | 5.0904 | met on the schematic |
-| Power from the supply and the bias input, 10 MS/s | at most 5 | 1.3709 | mW | tt_27C_1v80 | 1.3709 | 1.3709 | met on the schematic |
-| SNDR over a 4096-point record, behavioural model | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| Differential output noise, rms, an estimate from .noise | at most 200 | 358.25 | uV | ff_85C_1v98 | 121.97 | 358.25 | missed on the schematic (stretch) |
-| Channel output offset before trim, magnitude | no limit | 8.27 | mV | tt_27C_1v80 sample 1 | 0.00695 | 11.041 | measured on the schematic (stretch) |
-| Channel output offset after trim, magnitude | no limit | 0.18332 | mV | tt_27C_1v80 sample 1 | 0.0032849 | 0.49968 | measured on the schematic (stretch) |
-| Whole channel from enable, calibration through the logic with the tone on, then a 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.35173 | mV | tt_27C_1v80 | 0.35173 | 0.35173 | met on the schematic |
-| 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.11257 | mV | ff_85C_1v98 | 0.080217 | 0.11257 | met on the schematic |
-| Common-mode feedback loop phase margin, hold phase | at least 60 | 88.17 | deg | ff_85C_1v98 | 88.17 | 88.288 | met on the schematic |
-| Gain-boost loop phase margin, worse of the two auxiliary loops | at least 60 | 64.464 | deg | tt_27C_1v80 | 64.464 | 65.358 | met on the schematic |
-| From the end of a 1 us supply ramp, time until the output common mode and the cascode nodes stay within 10 mV of their final values | at most 2 |  | us |  |  |  | not measured |
-| Behavioural model hold samples against the transistors, rms over the 64-sample record | at most 1 |  | mV |  |  |  | not measured |
-| Self-checking logic bench around the model, failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| Routing violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 78.181 | ns | tt_27C_1v80 | 78.181 | 78.181 | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.27932 | ns | tt_27C_1v80 | 0.27932 | 0.27932 | met |
-| Running output common mode against vdd/2 with the CMFB clocked, magnitude | at most 25 | 11.428 | mV | ss_m20C_1v62 | 1.9802 | 11.428 | met on the schematic |
-| Buffered vocm against vdd/2 while it feeds the switched CMFB load, magnitude | at most 25 | 22.221 | mV | ff_85C_1v98 | 21.189 | 22.221 | met on the schematic |
-| Least Vds - Vdsat over the OTA's devices with the outputs at vocm | at least 50 | 51.236 | mV | ss_m20C_1v62 | 51.236 | 73.914 | met on the schematic |
-| Trim step referred to the OTA input | at most 0.8 | 0.75464 | mV | ff_85C_1v98 | 0.54375 | 0.75464 | met on the schematic |
-| Worst code-to-code step error of the trim DAC, fixed-seed mismatch | at most 0.15 | 0.11293 | step | tt_27C_1v80 sample 6 | 0.064125 | 0.11293 | met on the schematic |
-| Comparator decides +-1 mV correctly at 0.8 and 1.0 V common mode | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
-| Worst Ron of the bootstrapped switches over 0.51 to 1.11 V | at most 100 | 62.62 | ohm | ss_m20C_1v62 | 52.443 | 62.62 | met on the schematic |
-| A higher trim code raises outp against outn, as the search assumes | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
-| The logic in d_cosim: the code found with cmp held low | at least 63 | 63 |  | tt_27C_1v80 | 63 | 63 | met |
-| The logic in d_cosim: the code found with cmp held high | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Output error 40 ns into hold against its value at the end of a 500 ns hold, after a -0.6 to +0.6 V differential step | at most 0.6 | 0.0015 | mV | ff_85C_1v98 | 0.0003 | 0.0015 | extracted core | met |
+| OTA DC gain, least over a swing of +-0.3 V per side | at least 80 | 87.915 | dB | ss_m20C_1v62 | 87.915 | 90.699 | extracted core | met |
+| Hold-loop phase margin | at least 60 | 83.45 | deg | ff_85C_1v98 | 83.45 | 84.353 | extracted core | met |
+| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record | at least 62 | 83.513 | dB | ff_85C_1v98 | 83.513 | 87.383 | extracted core | met |
+| OTA input-referred offset after calibration, magnitude, fixed-seed mismatch | at most 0.6 | 0.36823 | mV | ff_85C_1v98 sample 8 | 0.0012298 | 0.36823 | extracted core | met |
+| Calibration done, from the rising edge of enable | at most 10 | 5.0903 | us | ss_m20C_1v62 | 5.0903 | 5.0903 | extracted core | met |
+| Power from the supply and the bias input, 10 MS/s | at most 5 | 1.5691 | mW | tt_27C_1v80 | 1.5691 | 1.5691 | extracted core | met |
+| SNDR over a 4096-point record, behavioural model | at least 60 |  | dB |  |  |  | model | not measured (stretch) |
+| Differential output noise, rms, an estimate from .noise | at most 200 | 372.99 | uV | ff_85C_1v98 | 255.09 | 372.99 | extracted core | missed (stretch) |
+| Channel output offset before trim, magnitude | no limit | 0.34638 | mV | tt_27C_1v80 sample 1 | 0.076459 | 13.066 | extracted core | measured (stretch) |
+| Channel output offset after trim, magnitude | no limit | 0.3061 | mV | tt_27C_1v80 sample 1 | 0.0015558 | 0.43169 | extracted core | measured (stretch) |
+| Whole channel from enable, calibration through the logic with the tone on, then a 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.085054 | mV | tt_27C_1v80 | 0.085054 | 0.085054 | extracted core | met |
+| 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.10005 | mV | ff_85C_1v98 | 0.078069 | 0.10005 | extracted core | met |
+| Common-mode feedback loop phase margin, hold phase | at least 60 | 88.56 | deg | ss_m20C_1v62 | 88.56 | 88.61 | extracted core | met |
+| Gain-boost loop phase margin, worse of the two auxiliary loops | at least 60 | 61.53 | deg | ff_85C_1v98 | 61.53 | 64.08 | extracted core | met |
+| From the end of a 1 us supply ramp, time until the output common mode and the cascode nodes stay within 10 mV of their final values | at most 2 | 1.1991 | us | ss_m20C_1v62 | 1.0991 | 1.1991 | extracted core | met |
+| Behavioural model hold samples against the transistors, rms over the 64-sample record | at most 1 |  | mV |  |  |  | model | not measured |
+| Self-checking logic bench around the model, failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | logic | met |
+| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | logic | met |
+| Routing violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | logic | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 77.419 | ns | tt_27C_1v80 | 77.419 | 77.419 | logic | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.29474 | ns | tt_27C_1v80 | 0.29474 | 0.29474 | logic | met |
+| Running output common mode against vdd/2 with the CMFB clocked, magnitude | at most 25 | 9.1477 | mV | ff_85C_1v98 | 3.2584 | 9.1477 | extracted core | met |
+| Buffered vocm against vdd/2 while it feeds the switched CMFB load, magnitude | at most 25 | 0.9474 | mV | ss_m20C_1v62 | 0.1317 | 0.9474 | extracted core | met |
+| Least Vds - Vdsat over the OTA's devices in hold, with the outputs at the running common mode of the clocked CMFB | at least 50 | 50.845 | mV | ss_m20C_1v62 | 50.845 | 74.076 | extracted core | met |
+| OTA DC gain at 85 C and 1.62 V on slow and fast devices, least over a swing of +-0.3 V per side | at least 80 | 73.055 | dB | ss_m20C_1v62 temp=85 vdd=1.62 | 73.055 | 75.704 | extracted core | missed |
+| Least Vds - Vdsat over the OTA's devices in hold at 85 C and 1.62 V on slow and fast devices, outputs at the running common mode | at least 50 | -35.31 | mV | ss_m20C_1v62 temp=85 vdd=1.62 | -35.31 | 22.276 | extracted core | missed |
+| Trim step referred to the OTA input | at most 0.8 | 0.76469 | mV | ff_85C_1v98 | 0.54748 | 0.76469 | extracted core | met |
+| Worst code-to-code step error of the trim DAC, fixed-seed mismatch | at most 0.15 | 0.11292 | step | tt_27C_1v80 sample 6 | 0.064125 | 0.11292 | schematic | met |
+| Comparator decides +-1 mV correctly at 0.8 and 1.0 V common mode | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | schematic | met |
+| Worst Ron of the bootstrapped switches over 0.51 to 1.11 V | at most 100 | 62.62 | ohm | ss_m20C_1v62 | 52.443 | 62.62 | schematic | met |
+| A higher trim code raises outp against outn, as the search assumes | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | extracted core | met |
+| The logic in d_cosim: the code found with cmp held low | at least 63 | 63 |  | tt_27C_1v80 | 63 | 63 | logic | met |
+| The logic in d_cosim: the code found with cmp held high | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | logic | met |
+| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record, fixed-seed mismatch | at least 62 | 85.779 | dB | tt_27C_1v80 sample 1 | 85.779 | 89.374 | extracted core | met |
+| Each gain-boost crossover against the window from the hold-loop crossover to the folding-node pole, least ratio (above 1 inside) | at least 1 | 1.8971 |  | ss_m20C_1v62 | 1.8971 | 2.1109 | extracted core | met |
+| Half-step element against a code step, positive where it moves the trim as a higher code does | at least 0.4, at most 0.6 | 0.5002 | step | ss_m20C_1v62 | 0.50013 | 0.5002 | schematic | met |
+| vocm buffer loop phase margin, unity gain into its decoupling and the CMFB refresh capacitors | at least 60 | 70.767 | deg | ss_m20C_1v62 | 70.767 | 86.673 | schematic | met |
 
 ## Tools
 
 The project needs the following on the machine: ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
-Yosys and the OpenROAD flow (`$FLOW_HOME`), the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, and `signoff`. `signoff` is the project's sign-off command. It runs every bench at the typical,
+Yosys and the OpenROAD flow (`$FLOW_HOME`), Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with the packages in `requirements.txt`, and `signoff`. `signoff` is the project's sign-off command. It runs every bench at the typical,
 slow and fast corners and the mismatch samples, and holds each figure to the limits of the specification. Its last
 line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is
 on the list of open items, `signoff/pending`, which CI prints.

@@ -1,10 +1,11 @@
 # kethold datasheet
 
 kethold is a 10 MS/s fully differential sample-and-hold with start-up offset calibration, for the ADC of one
-receive channel of a wearable ultrasound patch, on SKY130. This sheet describes the first-cut transistor design.
-Every figure below is from the schematic with junction areas and estimated wire loads, run by `signoff run
-signoff/kethold.toml` in the CI run of commit ef845e6. Nothing here is from an extracted layout yet, and the behavioural model is
-not built.
+receive channel of a wearable ultrasound patch, on SKY130. This sheet describes the transistor design with its
+OTA core drawn. Every figure below comes from `signoff run signoff/kethold.toml` in the CI run of commit 6f2bbf6.
+Figures of benches that hold the OTA core are from its extracted netlist, with every other block as its schematic
+with junction areas and estimated wire loads. The trim DAC, comparator, switch and vocm buffer figures are from
+the schematic alone. The behavioural model is not built yet, so no figure comes from it.
 
 ## Ports
 
@@ -19,8 +20,8 @@ not built.
 | trim[5:0], half, cal, ores, strobe | input | from the calibration logic |
 | cmp | output | comparator decision, to the calibration logic |
 
-The calibration logic `cal_sar` adds en (input, low holds it in reset with the code at mid-scale) and done
-(output, calibration finished).
+The calibration logic `cal_sar` adds en (input, low holds it in reset at zero trim, code 31 with the half-step
+element on) and done (output, calibration finished).
 
 ## Operation
 
@@ -33,42 +34,65 @@ capacitor ratio. A switched-capacitor CMFB keeps the output common mode at vdd/2
 When en rises the logic holds the channel in calibration. The OTA inputs stay at vcmi with no feedback. For each
 of six bits the outputs are reset for 2 cycles, the OTA integrates its own offset for 5 cycles, and the StrongARM
 comparator decides the bit. The trim DAC steers 0.42 uA units into one folding node or the other, and its top
-five bits are thermometer-coded. A half-step element is on during the search and off afterwards, so the code
-rounds to the nearest step. The search takes 50 cycles, 5.09 us from en to done.
+five bits are thermometer-coded. A half-step element steers one more unit to foldp. It is off during the search,
+so every decision threshold lies half a step between two final levels, and on in reset and after done, so the
+final levels include zero and the kept code rounds to the nearest step. The search takes 50 cycles, 5.09 us from en to done.
 
 ## Performance
 
-| Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
-|---|---|---|---|---|---|
-| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0005 | 0.0020 | 0.0010 | mV |
-| OTA DC gain, least over +-0.3 V per side | at least 80 | 90.5 | 88.9 | 87.0 | dB |
-| Hold-loop phase margin | at least 60 | 84.1 | 84.7 | 83.0 | deg |
-| Hold-loop crossover | | 143 | 140 | 144 | MHz |
-| Gain-boost loop phase margin, worse loop | at least 60 | 64.5 | 65.4 | 64.5 | deg |
-| CMFB loop phase margin | at least 60 | 88.2 | 88.3 | 88.2 | deg |
-| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 87.5 | 85.9 | 82.7 | dB |
-| Held-sample error against an ideal sample-and-hold | at most 1 | 0.084 | 0.080 | 0.113 | mV rms |
-| Sampling instant after the falling clock edge, fitted | | 0.13 | 0.22 | 0.09 | ns |
-| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.42 | 0.25 | 0.45 | mV |
-| Calibration time from en | at most 10 | 5.09 | 5.09 | 5.09 | us |
-| Trim step at the OTA input | | 0.64 | 0.54 | 0.75 | mV |
-| Power at 10 MS/s | at most 5 (tt) | 1.37 | 1.14 | 1.71 | mW |
-| Output noise, estimate (stretch) | at most 200 | 200 | 122 | 358 | uV rms |
-| Start-up after a 1 us supply ramp | at most 2 | open | 1.40 | 1.10 | us |
+| Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit | View |
+|---|---|---|---|---|---|---|
+| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0003 | 0.0003 | 0.0015 | mV | extracted core |
+| OTA DC gain, least over +-0.3 V per side | at least 80 | 90.7 | 87.9 | 89.0 | dB | extracted core |
+| Hold-loop phase margin | at least 60 | 84.0 | 84.4 | 83.5 | deg | extracted core |
+| Hold-loop crossover | | 139 | 136 | 140 | MHz | extracted core |
+| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 352, 280 | 351, 258 | 340, 295 | MHz | extracted core |
+| Folding-node pole without the boost | | 2,450 | 2,510 | 2,390 | MHz | extracted core |
+| Gain-boost loop phase margin, worse loop | at least 60 | 62.8 | 64.1 | 61.5 | deg | extracted core |
+| CMFB loop phase margin | at least 60 | 88.6 | 88.6 | 88.6 | deg | extracted core |
+| vocm buffer loop phase margin | at least 60 | 76.6 | 70.8 | 86.7 | deg | schematic |
+| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 87.4 | 86.4 | 83.5 | dB | extracted core |
+| Held-sample error against an ideal sample-and-hold | at most 1 | 0.078 | 0.083 | 0.100 | mV rms | extracted core |
+| Sampling instant after the falling clock edge, fitted | | 0.13 | 0.22 | 0.09 | ns | extracted core |
+| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.31 | 0.27 | 0.37 | mV | extracted core |
+| Calibration time from en | at most 10 | 5.09 | 5.09 | 5.09 | us | extracted core |
+| Trim step at the OTA input | at most 0.8 | 0.65 | 0.55 | 0.76 | mV | extracted core |
+| Running output common mode against vdd/2 | at most 25 | 3.3 | 4.3 | 9.1 | mV | extracted core |
+| vocm against vdd/2 | at most 25 | 0.32 | 0.95 | 0.13 | mV | extracted core |
+| Least Vds - Vdsat in the OTA, in hold | at least 50 | 69.1 | 50.8 | 74.1 | mV | extracted core |
+| Power at 10 MS/s | at most 5 (tt) | 1.57 | 1.31 | 1.94 | mW | extracted core |
+| Output noise, estimate (stretch) | at most 200 | 304 | 255 | 373 | uV rms | extracted core |
+| Start-up after a 1 us supply ramp | at most 2 | 1.10 | 1.20 | 1.10 | us | extracted core |
+
+The limits without a source in the specification (the boost window, common-mode levels, headroom, trim step and
+vocm margin) are the project's own rows. The gain-boost crossovers lie between the hold loop's crossover and the
+folding-node pole at every corner, at least 1.90 times the former and 6.9 times below the latter (row
+boost_window). SFDR over 4 mismatch samples at tt_27C_1v80 was 85.8 to 89.4 dB.
 
 With the tone on through calibration, the whole channel at tt_27C_1v80 (make typ) holds its 64 samples within
-0.35 mV rms of an ideal sample-and-hold. The channel's output offset was 0.008 to 11.0 mV before trim and 0.003 to
-0.50 mV after, over the 24 mismatch samples. The start-up row is open because at tt_27C_1v80 the output common
-mode still wanders by up to 15 mV from cycle to cycle at the end of the run.
+0.085 mV rms of an ideal sample-and-hold. The channel's output offset was 0.08 to 13.1 mV before trim and 0.002
+to 0.43 mV after, over the 24 mismatch samples. Without mismatch the search ends on code 31, zero trim, at every
+corner, with the OTA offset under 2 uV.
 
 The noise figure is an estimate from two .noise runs (the charge sampled on Cs and the output noise in hold, with
 the switches as their on-state devices), because ngspice has no periodic noise analysis. Its stretch limit is
-missed at tt and ff.
+missed at every corner. The aux amplifiers and the core's sinks give most of it (doc/notes/noise-aux-ff.md).
 
-![Spectrum of the 64 held samples of make typ](typ_spectrum.png)
+## Corners and crossings
+
+The sign-off corners pair the slow devices with 1.62 V and -20 C and the fast ones with 1.98 V and 85 C.
+`make crossings` runs each block's shortest bench at the other pairings of supply, temperature, process and
+passives, and `doc/crossings.md` holds its table. At 85 C and 1.62 V the OTA's gain over the swing falls to
+73.1 dB (slow devices) and 75.7 dB (fast devices), with the aux_p output cascode out of saturation, which the CI
+run above also shows. These two cases are open items of the channel's configuration.
+
+![Spectrum of the 64 held samples of the typ bench, CI run of 6f2bbf6, extracted OTA core](typ_spectrum.png)
 
 ## Area
 
 Only the OTA core is drawn so far: 25.07 by 42.62 um, 1,068 um2 (ota_core.area_um2 of `signoff run
-signoff/ota_core.toml`). Counted from the netlists by `scripts/area.py`, the channel holds 870 transistors with
-1,590 um2 of gate area and 5,600 um2 of MIM capacitance. The plan's estimate with wiring is about 0.018 mm2.
+signoff/ota_core.toml` in the same CI run), with 246 fF of extracted wiring capacitance. The rest is an estimate.
+Counted from the netlists by `scripts/area.py`, the channel holds 882 transistors with 1,605 um2 of gate area and
+6,100 um2 of MIM capacitance. The plan's estimate with wiring is about 0.018 mm2.
+
+![The drawn OTA core](ota_core_layout.png)

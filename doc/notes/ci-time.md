@@ -8,3 +8,13 @@ the typ bench, which starts late in the run and needs about 15 minutes alone, mo
 about three hours, so the calibration bench must get shorter before the project moves to one.
 
 The next whole run, after the start-up changes, took 2,721 s (45 minutes).
+
+With the drawn OTA core extracted into every bench that holds it, the faults of both configurations, the
+shorter calibration bench, the SFDR row over 4 mismatch samples, the boost window and the vocm buffer's loop,
+a whole CI run on a clean clone took 3,242 s (54 minutes) on 8 cores, of which `signoff run
+signoff/kethold.toml` was 3,200 s and `signoff/ota_core.toml` under a minute. Read from the run folders (each
+run's deck against its log, with eight runs sharing the cores), the 27 calibration runs took 7 to 11 minutes
+each, 248 minutes in all, the 7 record runs 56 minutes, the start-up runs (now at reltol 1e-4) 7 to 8 minutes
+each, and the typ run 14 minutes. The calibration bench runs 7.1 us instead of 9.1 us, but it is still most of
+the run, and the whole is still over the 30 minutes that CI aims at. We have not yet measured how much of each
+run's time the extracted core's wiring capacitors add.
