@@ -179,3 +179,11 @@ Third round
      - Not fixed yet. The aux_p output cascode keeps vbpc + Vth - vout whatever its width, so the fix lies in
        the cascode levels of the OTA and its boost amplifiers, not in a device size.
      - ``ota_gain_85C_1v62`` and ``ota_headroom_85C_1v62``, open in ``signoff/pending``, and ``make crossings``.
+   * - 16
+     - With the extracted core the boost-loop margin falls to 59.6 degrees at ff_m20C_1v98 and 59.2 degrees at
+       ss_m20C_1v62 with the passives low, both crossings that the sign-off corners leave out.
+     - medium
+     - Not fixed yet. The extracted folding nodes carry about 38 fF against the 4 fF that the schematic
+       estimated. A larger aux_p compensation capacitor is the known lever, checked together with the boost
+       window.
+     - ``make crossings`` (``doc/crossings.md``), open in ``signoff/pending``.

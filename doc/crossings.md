@@ -2,32 +2,36 @@
 
 # Crossings
 
-Each block's shortest bench at the crossings of supply, temperature, process and passives that the three sign-off corners leave out. Every figure is from the schematic, with junction areas and estimated wire loads, without mismatch. The rows and limits are those of the channel's configuration.
+Each block's shortest bench at the crossings of supply, temperature, process and passives that the three sign-off corners leave out, without mismatch. Benches that hold the OTA core simulate its extracted netlist, and every other block is its schematic with junction areas and estimated wire loads. The rows and limits are those of the channel's configuration.
 
-The table comes from `signoff sim crossings/kethold.toml sampler ota_gain boost_loop cm_loop loop settle trim_step trim_dac comparator cosim_smoke startup --corner ss_m20C_1v98,ff_85C_1v62,ss_85C_1v62,ff_m20C_1v98,ff_85C_1v98_rchigh,ss_m20C_1v62_rclow --samples 0 -j 3 --out build/signoff/crossings`, run on 2026-12-24.
+The table comes from `signoff sim crossings/kethold.toml sampler ota_gain boost_loop cm_loop loop settle trim_step trim_dac comparator cosim_smoke startup --corner ss_m20C_1v98,ff_85C_1v62,ss_85C_1v62,ff_m20C_1v98,ff_85C_1v98_rchigh,ss_m20C_1v62_rclow --samples 0 -j 8 --out build/signoff/crossings`, run on 2026-12-24.
 
 | Bench | Figure | Unit | Limit | ss_m20C_1v98 | ff_85C_1v62 | ss_85C_1v62 | ff_m20C_1v98 | ff_85C_1v98_rchigh | ss_m20C_1v62_rclow |
 |---|---|---|---|---|---|---|---|---|---|
 | sampler | switch_ron | ohm | at most 100 | 43.863 | 72.26 | 81.327 | 27.77 | 50.95 | 69.77 |
-| ota_gain | ota_gain | dB | at least 80 | 96.429 | **75.499 missed** | **74.522 missed** | 89.881 | 87.026 | 88.912 |
-| ota_gain | ota_headroom | mV | at least 50 | 58.374 | **31.782 missed** | **-20.716 missed** | 55.899 | 73.914 | 51.236 |
-| boost_loop | boost_pm | deg | at least 60 | 63.348 | 67.042 | 66.607 | 62.682 | 68.235 | 60.964 |
-| cm_loop | cm_pm | deg | at least 60 | 87.987 | 88.355 | 88.57 | 88.205 | 88.298 | 88.183 |
-| cm_loop | output_cm | mV | at most 25 | 0.1903 | 3.5212 | 13.329 | 5.587 | 4.099 | 9.8092 |
-| cm_loop | vocm_level | mV | at most 25 | 20.851 | 21.375 | 23.945 | 18.863 | 23.07 | 20.799 |
-| loop | hold_pm | deg | at least 60 | 84.843 | 82.787 | 85.438 | 82.029 | 84.074 | 83.576 |
-| trim_step | trim_step | mV | at most 0.8 | 0.57204 | 0.72345 | 0.71539 | 0.57548 | 0.75464 | 0.54375 |
+| ota_gain | ota_gain | dB | at least 80 | 95.156 | **75.704 missed** | **73.055 missed** | 91.887 | 89.029 | 87.915 |
+| boost_loop | boost_pm | deg | at least 60 | 62.078 | 64.52 | 65.811 | **59.584 missed** | 66.337 | **59.235 missed** |
+| cm_loop | cm_pm | deg | at least 60 | 88.312 | 88.783 | 88.809 | 88.676 | 88.614 | 88.576 |
+| cm_loop | output_cm | mV | at most 25 | 4.354 | 2.711 | 4.9814 | 9.0932 | 8.4926 | 3.5842 |
+| cm_loop | vocm_level | mV | at most 25 | 0.4391 | 0.1165 | 0.4127 | 0.379 | 0.0796 | 0.9581 |
+| cm_loop | ota_headroom | mV | at least 50 | 58.201 | **22.276 missed** | **-35.31 missed** | 55.888 | 74.078 | 51.074 |
+| loop | hold_pm | deg | at least 60 | 84.532 | 83.231 | 85.197 | 82.494 | 84.48 | 83.247 |
+| loop | boost_window |  | at least 1 | 1.9397 | 2.059 | 2.1288 | 1.9606 | 2.044 | 1.9455 |
+| settle | settle | mV | at most 0.6 | 0.0019 | 0.0008 | 0.0001 | 0.0014 | 0.0008 | 0.0014 |
+| trim_step | trim_step | mV | at most 0.8 | 0.57666 | 0.73321 | 0.72103 | 0.58291 | 0.76469 | 0.54748 |
 | trim_step | trim_polarity |  | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | trim_dac | trim_step_error (nominal) | step | at most 0.15 | 0.00030549 | 0.00044466 | 0.00049083 | 0.00033964 | 0.00031039 | 0.00049215 |
+| trim_dac | half_step | step | at least 0.4 and at most 0.6 | 0.50013 | 0.50017 | 0.50019 | 0.50012 | 0.50013 | 0.5002 |
 | comparator | comparator_resolves |  | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | cosim_smoke | cosim_search_low |  | at least 63 | 63 | 63 | 63 | 63 | 63 | 63 |
 | cosim_smoke | cosim_search_high |  | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| settle | settle | mV | at most 0.6 | 0.0002 | 0.0018 | 0.0006 | 0.0002 | 0.0006 | 0.0018 |
-| startup | startup | us | at most 2 | 1.0991 | 1.0991 | 1.0991 | 1.0991 | 0.9991 | 1.2991 |
+| startup | startup | us | at most 2 | 1.0991 | 1.0991 | 1.0991 | 1.1991 | 0.9991 | 1.2991 |
 
 ## Failures
 
-- row ota_gain at ff_85C_1v62: 75.499 dB, at least 80
-- row ota_gain at ss_85C_1v62: 74.522 dB, at least 80
-- row ota_headroom at ff_85C_1v62: 31.782 mV, at least 50
-- row ota_headroom at ss_85C_1v62: -20.716 mV, at least 50
+- row ota_gain at ff_85C_1v62: 75.704 dB, at least 80
+- row ota_gain at ss_85C_1v62: 73.055 dB, at least 80
+- row boost_pm at ff_m20C_1v98: 59.584 deg, at least 60
+- row boost_pm at ss_m20C_1v62_rclow: 59.235 deg, at least 60
+- row ota_headroom at ff_85C_1v62: 22.276 mV, at least 50
+- row ota_headroom at ss_85C_1v62: -35.31 mV, at least 50

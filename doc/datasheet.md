@@ -84,7 +84,9 @@ The sign-off corners pair the slow devices with 1.62 V and -20 C and the fast on
 `make crossings` runs each block's shortest bench at the other pairings of supply, temperature, process and
 passives, and `doc/crossings.md` holds its table. At 85 C and 1.62 V the OTA's gain over the swing falls to
 73.1 dB (slow devices) and 75.7 dB (fast devices), with the aux_p output cascode out of saturation, which the CI
-run above also shows. These two cases are open items of the channel's configuration.
+run above also shows. These two cases are open items of the channel's configuration. The gain-boost loop margin
+falls to 59.6 degrees at ff_m20C_1v98 and 59.2 degrees at ss_m20C_1v62 with the passives low, also listed open.
+Every other figure holds its row at every crossing.
 
 ![Spectrum of the 64 held samples of the typ bench, CI run of 6f2bbf6, extracted OTA core](typ_spectrum.png)
 
