@@ -45,7 +45,8 @@ its schematic with junction areas and estimated wire loads. Rows marked "schemat
 status column reads "on the schematic" for every row of this configuration, but the netlists in the run folders
 hold the extracted core. The two rows at 85 C and 1.62 V are crossings that the three corners
 leave out (`doc/crossings.md`). They are missed and open in `signoff/pending`, as are the model rows and the noise
-stretch row. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
+stretch row. The crossings run after it also found the gain-boost margin at 59.2 and 59.6 degrees at two
+crossings, listed open as well. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
 87.9 to 90.7 dB of DC gain on the extracted core, 1,068 um2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
