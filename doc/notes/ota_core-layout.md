@@ -45,8 +45,8 @@ in Magic's full rules, 108 devices and 17 ports matched by LVS, an area of 1,068
 (foldp), 37 fF (foldn), 74 fF (tail, most of it the pair's n-well), 28 fF (srcp, srcn) and 12 fF (outp, outn),
 each counted with its coupling. The estimated wire loads that the schematic carried before totalled 48 fF.
 
-DC gain of the OTA, least over +-0.3 V per side (bench core_gain, `benches/ota_core_gain.sp`, with aux_p,
-aux_n, bias and trim_dac from their schematics). The extracted column is from that run; the schematic column is
+DC gain of the OTA, least over +-0.3 V per side (bench core_gain, which runs the channel's OTA gain deck
+`benches/ota_gain.sp`, with aux_p, aux_n, bias and trim_dac from their schematics). The extracted column is from that run; the schematic column is
 from `signoff sim signoff/ota_core.toml core_gain --schematic` on the same deck.
 
 | Corner | Extracted core | Schematic |
