@@ -21,7 +21,7 @@ XMbota ya ya vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 p
 XMbotb out ya vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMbota
 
 * compensation
-XCcomp out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF sets the loop crossover near 270 MHz, below the source-node pole
+XCcomp out vss sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF sets the loop crossover near 240 MHz, below the source-node pole
 
 * wire loads
 Cwtail tail vss 1f $ about 5 um of met1

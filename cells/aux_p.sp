@@ -23,7 +23,7 @@ XMpcasa ya vbpc za za sky130_fd_pr__pfet_01v8 W=1.73 L=0.18 ad=0.502 as=0.502 pd
 XMpcasb out vbpc zb zb sky130_fd_pr__pfet_01v8 W=1.73 L=0.18 ad=0.502 as=0.502 pd=4.04 ps=4.04 $ as XMpcasa
 
 * compensation
-XCcomp out vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 10 fF sets the loop crossover near 350 MHz, below the folding-node and mirror poles
+XCcomp out vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74 $ 15 fF sets the loop crossover near 300 MHz, below the folding-node and mirror poles
 
 * wire loads
 Cwtail tail vss 1f $ about 5 um of met1
