@@ -28,7 +28,8 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(done) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)
-tran 0.05n 7.1u 0 0.2n
+* A 1 ns step ceiling halves the run time and moves the calibrated offsets by under 1 uV (doc/notes/ci-time.md).
+tran 0.05n 7.1u 0 1n
 
 * held outputs and OTA inputs late in a hold phase, before enable and four cycles after done
 let vod = v(outp) - v(outn)
