@@ -28,14 +28,14 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(done) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)
-tran 0.05n 7.1u 0 0.2n
+tran 0.05n 7.3u 0 0.2n
 
 * held outputs and OTA inputs late in a hold phase, before enable and four cycles after done
 let vod = v(outp) - v(outn)
 let vid = v(xdut.sump) - v(xdut.sumn)
 meas tran out_before avg vod from=1.37u to=1.398u
-meas tran out_after avg vod from=6.97u to=6.998u
-meas tran in_after avg vid from=6.97u to=6.998u
+meas tran out_after avg vod from=7.17u to=7.198u
+meas tran in_after avg vid from=7.17u to=7.198u
 meas tran done_at when v(done)=0.9 rise=1
 let done_us = (done_at - 1.5101e-6) * 1e6
 let channel_offset_before_mv = abs(out_before) * 1e3
@@ -45,7 +45,7 @@ let ota_offset_after_mv = abs(in_after) * 1e3
 let code = 0
 let weight = 1
 foreach bit lt0 lt1 lt2 lt3 lt4 lt5
-  meas tran level find v($bit) at=7.0u
+  meas tran level find v($bit) at=7.2u
   let code = code + weight * (level gt 0.9)
   let weight = weight * 2
 end

@@ -32,13 +32,13 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(clk_src) v(srcp) v(srcn) v(outp) v(outn) v(done) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)
-tran 0.05n 12.7u 0 0.2n
+tran 0.05n 12.9u 0 0.2n
 meas tran done_at when v(done)=0.9 rise=1
 let done_us = (done_at - 1.0101e-6) * 1e6
 let code = 0
 let weight = 1
 foreach bit lt0 lt1 lt2 lt3 lt4 lt5
-  meas tran level find v($bit) at=12.6u
+  meas tran level find v($bit) at=12.8u
   let code = code + weight * (level gt 0.9)
   let weight = weight * 2
 end

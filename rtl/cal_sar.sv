@@ -1,9 +1,10 @@
-// Offset calibration search for kethold. While en is low the code sits at 31 with the half-step element on,
-// an exact zero of trim, and the channel samples. When en rises the block holds the OTA in calibration for
+// Offset calibration search for kethold. en is asynchronous to clk, so its rise reaches the search through two
+// flops while its fall resets the whole block at once. In reset the code sits at 31 with the half-step element
+// on, an exact zero of trim, and the channel samples. Once enabled, the block holds the OTA in calibration for
 // 2 reset cycles, then tries each trim bit from the MSB in an 8-cycle slot (2 cycles of output reset, 5 of
-// integration, 1 of strobe) with the half-step element off, and keeps the bit when cmp = 0 at the end of the
-// slot. After the sixth decision it turns the element back on, so the kept code rounds to the nearest step,
-// drops cal, raises done and holds the code until en falls.
+// integration, 1 of strobe) with the half-step element off, keeps the bit when cmp = 0 at the end of the slot,
+// and after the sixth decision turns the element back on, so the kept code rounds to the nearest step. It then
+// drops cal and raises done on the 53rd clock edge after en rises, and holds the code until en falls.
 module cal_sar (
     input  logic       clk,
     input  logic       en,
@@ -28,14 +29,28 @@ module cal_sar (
   localparam logic [2:0] LAST_PHASE = 3'd7;
 
   state_t     state;
+  logic [1:0] en_sync;
+  logic       enabled;
   logic [2:0] phase;
   logic [2:0] bit_index;
   logic [2:0] next_phase;
 
   assign next_phase = phase + 3'd1;
 
-  always_ff @(posedge clk) begin
-    if (!en) begin
+  // en synchronizer
+  // A falling en clears both flops at once, so a high pulse shorter than a clock never gets through. A rise
+  // passes both flops, which gives the first one a whole cycle to settle when en moves at its clock edge.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) en_sync <= 2'b00;
+    else en_sync <= {en_sync[0], 1'b1};
+  end
+
+  assign enabled = en_sync[1];
+
+  // The search takes its reset from the synchronizer asynchronously, so every output returns to its reset
+  // value as soon as en falls. The release comes just after a clock edge and is timed as recovery.
+  always_ff @(posedge clk or negedge enabled) begin
+    if (!enabled) begin
       state     <= IDLE;
       phase     <= 3'd0;
       bit_index <= 3'd5;

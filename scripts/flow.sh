@@ -13,6 +13,8 @@ cat > "$work/constraint.sdc" <<SDC
 current_design cal_sar
 create_clock -name clk -period 100 [get_ports clk]
 set_input_delay 20 -clock clk [all_inputs -no_clocks]
+# en is asynchronous to clk and reaches the logic only at the synchronizer's clear pins
+set_false_path -from [get_ports en]
 set_output_delay 20 -clock clk [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
