@@ -20,8 +20,8 @@ the schematic alone. The behavioural model is not built yet, so no figure comes 
 | trim[5:0], half, cal, ores, strobe | input | from the calibration logic |
 | cmp | output | comparator decision, to the calibration logic |
 
-The calibration logic `cal_sar` adds en (input, low holds it in reset at zero trim, code 31 with the half-step
-element on) and done (output, calibration finished).
+The calibration logic `cal_sar` adds en (input, asynchronous to clk, low holds it in reset at zero trim, code 31
+with the half-step element on) and done (output, calibration finished).
 
 ## Operation
 
@@ -36,7 +36,9 @@ of six bits the outputs are reset for 2 cycles, the OTA integrates its own offse
 comparator decides the bit. The trim DAC steers 0.42 uA units into one folding node or the other, and its top
 five bits are thermometer-coded. A half-step element steers one more unit to foldp. It is off during the search,
 so every decision threshold lies half a step between two final levels, and on in reset and after done, so the
-final levels include zero and the kept code rounds to the nearest step. The search takes 50 cycles, 5.09 us from en to done.
+final levels include zero and the kept code rounds to the nearest step. en reaches the search through a two-flop
+synchronizer, which its fall clears at once, so the search starts two cycles after en rises and takes 50 cycles
+more. done rises on the 53rd clock edge after en, 5.29 us after it in the cal bench at ss_m20C_1v62.
 
 ## Performance
 
