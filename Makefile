@@ -7,7 +7,7 @@ SETUP := build/.setup
 CORE_GDS := build/layout/ota_core.gds
 TOOLS := ngspice verilator iverilog yosys openroad magic netgen klayout signoff
 
-.PHONY: all setup logic typ cal corners crossings check test layout model-sndr clean
+.PHONY: all setup logic typ cal plots corners crossings check test layout model-sndr clean
 
 all: logic
 
@@ -30,6 +30,15 @@ typ: $(SETUP) logic $(CORE_GDS)
 
 cal: $(SETUP) logic $(CORE_GDS)
 	signoff sim $(CONFIG) cal --corner $(TYP)
+
+# the datasheet's figures from settle, loop, cal and record at the typical corner
+PLOTS_RUN := build/signoff/plots
+PLOTS_JOBS ?= 4
+
+plots: $(SETUP) logic $(CORE_GDS)
+	@date -u +%Y-%m-%d > build/plots.date
+	signoff sim $(CONFIG) settle loop cal record --corner $(TYP) --samples 0 -j $(PLOTS_JOBS) --out $(PLOTS_RUN)
+	$(PYTHON) scripts/datasheet_plots.py $(PLOTS_RUN) --corner $(TYP) --date "$$(cat build/plots.date)" --out doc
 
 test: $(SETUP) logic $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests

@@ -26,6 +26,9 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * KLU runs these transients about 1.5 times faster than the default solver
 .option klu
 
+* logic and comparator nets, for the plot of the search
+.save v(en) v(strobe) v(cmp)
+
 .control
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(done) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)
 tran 0.05n 7.1u 0 0.2n
@@ -50,5 +53,10 @@ foreach bit lt0 lt1 lt2 lt3 lt4 lt5
   let weight = weight * 2
 end
 print done_us channel_offset_before_mv channel_offset_after_mv ota_offset_after_mv code
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata cal.txt en strobe cmp done lt5 lt4 lt3 lt2 lt1 lt0 vod vid
 .endc
 .end

@@ -232,5 +232,11 @@ let window_low = min($fc_aux_p, $fc_aux_n)/$fc_hold
 let window_high = fold_pole/max($fc_aux_p, $fc_aux_n)
 let boost_window = min(window_low, window_high)
 print fc_aux_p_mhz fc_aux_n_mhz fold_pole_mhz window_low window_high boost_window
+
+* hold-loop gain for the datasheet, from the plot of the second run
+setplot ac2
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tmag tph
 .endc
 .end

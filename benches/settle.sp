@@ -46,6 +46,9 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * KLU runs these transients about 1.5 times faster than the default solver
 .option klu
 
+* the clock, for the plot of the hold phase
+.save v(clk_src)
+
 .control
 save v(outp) v(outn)
 tran 0.05n 2.55u 0 0.2n
@@ -56,5 +59,11 @@ meas tran v_early find vod at=2.09u
 meas tran v_final find vod at=2.549u
 let error_mv = abs(v_early - v_final) * 1e3
 print error_mv v_final
+
+* waveforms for the datasheet
+let clk_src = v(clk_src)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt clk_src vod
 .endc
 .end
