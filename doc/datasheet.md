@@ -87,10 +87,37 @@ The sign-off corners pair the slow devices with 1.62 V and -20 C and the fast on
 passives, and `doc/crossings.md` holds its table. At 85 C and 1.62 V the OTA's gain over the swing falls to
 73.1 dB (slow devices) and 75.7 dB (fast devices), with the aux_p output cascode out of saturation, which the CI
 run above also shows. These two cases are open items of the channel's configuration. The gain-boost loop margin
-falls to 59.6 degrees at ff_m20C_1v98 and 59.2 degrees at ss_m20C_1v62 with the passives low, also listed open.
-Every other figure holds its row at every crossing.
+fell to 59.6 degrees at ff_m20C_1v98 and 59.2 degrees at ss_m20C_1v62 with the passives low. With 15 fF
+on aux_p and 60 fF on aux_n it reads 63.5 and 63.2 degrees there, from `signoff sim` of boost_loop alone with the
+extracted core (doc/notes/boost-margin-crossings.md). The whole crossings table has not been rerun since.
+Every other figure held its row at every crossing.
 
 ![Spectrum of the 64 held samples of the typ bench, CI run of 6f2bbf6, extracted OTA core](typ_spectrum.png)
+
+## Waveforms
+
+These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-24, with the extracted OTA core, made
+by `scripts/datasheet_plots.py` from the run folders of the settle, loop, cal and record benches. That run
+came before the two later changes to the design (the auxiliary amplifiers' compensation and the en
+synchronizer), so the search in the calibration trace ends 0.2 us earlier than it does now.
+
+The settling transient shows the differential output through the hold phase after the -0.6 to +0.6 V step,
+with the 0.6 mV band and the read point 40 ns into hold.
+
+![Settling transient, settle bench](settle_transient.png)
+
+The hold loop crosses 0 dB at 139 MHz with 84.0 degrees of phase margin. The bend above 300 MHz is the
+gain-boost doublet, and the folding-node pole sits near 2.4 GHz.
+
+![Hold-loop gain, loop bench](hold_loop_bode.png)
+
+The calibration trace shows one search with no mismatch. en rises at 1.51 us, the OTA output is reset and
+integrates in each 800 ns slot, and the comparator's decision at each strobe sets one bit. The code ends at 31,
+which with the half-step element on is exact zero trim.
+
+![Calibration trace, cal bench](cal_trace.png)
+
+![Spectrum of the 64 held samples, record bench](record_spectrum.png)
 
 ## Area
 
