@@ -46,8 +46,18 @@ status column reads "on the schematic" for every row of this configuration, but 
 hold the extracted core. The two rows at 85 C and 1.62 V are crossings that the three corners
 leave out (`doc/crossings.md`). They are missed and open in `signoff/pending`, as are the model rows and the noise
 stretch row. The crossings run after it also found the gain-boost margin at 59.2 and 59.6 degrees at two
-crossings, listed open as well. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
+crossings. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
 87.9 to 90.7 dB of DC gain on the extracted core, 1,068 um2).
+
+Four changes came after that run, and the whole of CI has not been run on them. Each was checked with
+`signoff sim` of its own benches, extracted core:
+
+| Change | Benches run | Figures |
+|---|---|---|
+| aux_p compensation 10 to 15 fF, aux_n 50 to 60 fF | boost_loop, loop at the three corners, settle at ss_m20C_1v62, boost_loop at the two crossings | boost_pm 65.3 to 68.6 deg (63.2 at the crossings), hold_pm 83.1 to 84.0 deg, boost_window 1.66, settle 0.0018 mV |
+| en through a two-flop synchronizer, so done comes 2 cycles later | logic, flow, cal, typ and cosim_smoke at tt_27C_1v80, cal sample 1 at ss_m20C_1v62 | cal_time 5.29 us, function_typ 0.089 mV, 1157 logic cases with no failure, hold slack 0.157 ns |
+| calibration bench at a 1 ns step ceiling | cal at tt_27C_1v80 and two samples at ss_m20C_1v62 against the old bench | same codes, offsets within 1 uV, half the CPU time |
+| two planted faults: trim DAC units at twice the width, output reset released a cycle early | trim_step on a patched copy, the logic bench on a patched copy | trim_step 1.01 mV against 0.8 mV, 1142 logic failures |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -113,4 +123,5 @@ crossings of supply, temperature, process and passives that the three corners le
 outside CI) and writes `doc/crossings.md`. `make layout` draws the OTA core with `scripts/layout_ota_core.py`, runs
 `signoff run signoff/ota_core.toml` (DRC, LVS, extraction and the DC gain on the extracted core) and prints settle
 and the hold loop's margin and crossover at the typical corner with the extracted core beside the schematic's.
-`make model-sndr` is not built yet and says so.
+`make plots` runs settle, loop, cal and record at the typical corner and redraws the datasheet's waveform
+plots with `scripts/datasheet_plots.py`. `make model-sndr` is not built yet and says so.
