@@ -159,16 +159,34 @@ foreach node s1 s2 s1e rst cm1 cm2
 end
 print edge_max_ns
 
-* sampling instant from the differential charge frozen on the sum nodes
-if (ts2lo > ts1f) & (tclk > 0)
-  let tread = ts2lo - 50p
-  meas tran vsump find v(sump) at=$&tread
-  meas tran vsumn find v(sumn) at=$&tread
-  meas tran vcinp find v(xsp.cin) at=$&tread
-  meas tran vcinn find v(xsn.cin) at=$&tread
-  let dsampled = (vcinp - vcinn) - (1 + 0.166/1.2)*(vsump - vsumn)
-  let sample_delay_ns = (tfall + dsampled/(2*slope) - tclk)*1e9
-  print sample_delay_ns
+* feedback factor, Cs against all of the sum node
+* Between the s1e and s1 edges only the top plates move, and the sum nodes follow them by exactly this ratio.
+* Cota stands in for the OTA's input, so the ratio is also the hold loop's.
+if (ts1f > ts1ef) & (ts1ef > 0)
+  let ta = ts1ef + 0.4*(ts1f - ts1ef)
+  let tb = ts1ef + 0.8*(ts1f - ts1ef)
+  meas tran vsump_a find v(sump) at=$&ta
+  meas tran vsumn_a find v(sumn) at=$&ta
+  meas tran vcinp_a find v(xsp.cin) at=$&ta
+  meas tran vcinn_a find v(xsn.cin) at=$&ta
+  meas tran vsump_b find v(sump) at=$&tb
+  meas tran vsumn_b find v(sumn) at=$&tb
+  meas tran vcinp_b find v(xsp.cin) at=$&tb
+  meas tran vcinn_b find v(xsn.cin) at=$&tb
+  let beta = ((vsump_b - vsumn_b) - (vsump_a - vsumn_a))/((vcinp_b - vcinn_b) - (vcinp_a - vcinn_a))
+  print beta
+
+  * sampling instant from the differential charge frozen on the sum nodes
+  if (ts2lo > ts1f) & (tclk > 0) & (beta > 0.5) & (beta < 1)
+    let tread = ts2lo - 50p
+    meas tran vsump find v(sump) at=$&tread
+    meas tran vsumn find v(sumn) at=$&tread
+    meas tran vcinp find v(xsp.cin) at=$&tread
+    meas tran vcinn find v(xsn.cin) at=$&tread
+    let dsampled = (vcinp - vcinn) - (vsump - vsumn)/beta
+    let sample_delay_ns = (tfall + dsampled/(2*slope) - tclk)*1e9
+    print sample_delay_ns
+  end
 end
 
 * switch resistance during the third on phase

@@ -77,5 +77,11 @@ let step_mv = abs(step_ua / gm_ms)
 * +1: a higher code raises outp, as the search assumes
 let polarity = step_ua / abs(step_ua)
 print gm_ms step_ua step_mv polarity
+
+* OTA offset at zero trim, halfway between the end codes, input-referred
+* positive where it raises outp, as a higher code does
+let zero_ua = (ifull + $base) / 2 * 1e6
+let offset_mv = zero_ua / gm_ms
+print offset_mv
 .endc
 .end
