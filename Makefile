@@ -76,8 +76,14 @@ crossings: $(SETUP) logic $(CORE_GDS)
 	  $(PYTHON) scripts/crossings_table.py build/signoff/crossings --log build/crossings.log \
 	    --benches "$(CROSSING_BENCHES)" --command "$(CROSSING_RUN)" --date "$$(cat build/crossings.date)" || exit 1; exit $$status
 
-model-sndr:
-	@echo "make model-sndr: the behavioural model is not built yet (see signoff/pending)" >&2; exit 1
+# the model's parameter decks at the typical corner, then its 4096-point record
+MODEL_RUN := build/signoff/model-$(TYP)
+
+model-sndr: $(SETUP) $(CORE_GDS)
+	signoff sim $(CONFIG) model --corner $(TYP) -j 1 --out $(MODEL_RUN)
+	$(PYTHON) -m analysis.model $(MODEL_RUN)/spec/model/$(TYP)/model/record4096.txt \
+	  --plot build/model_spectrum.png --title "make model-sndr: 4096 held samples of the model, parameters from $(TYP)"
+	@echo "spectrum: build/model_spectrum.png"
 
 clean:
 	rm -rf build spec

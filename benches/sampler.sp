@@ -34,13 +34,27 @@ Rinn inns inn 50
 * both sides with their loads
 Xsp inp outp sump s1 s1b s1e s2 s2b vcmi vdd 0 sampler
 Xsn inn outn sumn s1 s1b s1e s2 s2b vcmi vdd 0 sampler
-XCotap sump 0 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-XCotan sumn 0 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+* The OTA's input in the sampling phase is about 0.1 pF: in the whole channel the sum nodes follow the top
+* plates by 0.909 at tt, and these stand-ins give the same ratio here.
+XCotap sump 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCotan sumn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Rbiasp outp vocm 100k
 Rbiasn outn vocm 100k
 Xrst outp outn rst rstb vdd 0 bootstrap
+
+* the channel's wire loads on the phases, sum nodes and outputs, which move the sampling instant
+Cws1 s1 0 10f
+Cws2 s2 0 8f
+Cws1e s1e 0 6f
+Cwrst rst 0 4f
+Cwcm1 cm1 0 6f
+Cwcm2 cm2 0 6f
+Cwsump sump 0 4f
+Cwsumn sumn 0 4f
+Cwoutp outp 0 15f
+Cwoutn outn 0 15f
 
 * the CMFB switches as load on cm1 and cm2
 Xcm1p outp cr1p cm1 cm1b vdd 0 bootstrap

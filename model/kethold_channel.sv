@@ -21,7 +21,7 @@ module kethold_channel (
   real gain_db         = 88.0;   // OTA DC gain, ota_gain
   real beta            = 0.87;   // feedback factor in hold
   real tau_ns          = 1.2;    // hold-loop time constant, 1 / (2 pi f_c)
-  real hold_ns         = 48.0;   // sampling instant to read point
+  real hold_ns         = 47.0;   // start of hold (s2 rising) to read point
   real trim_step_mv    = 0.7;    // OTA-input trim step, trim_step
   real trim_polarity   = 1.0;    // +1 when a higher code raises the OTA input offset
   real offset_mv       = 0.0;    // OTA input offset before trim

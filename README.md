@@ -44,10 +44,11 @@ bench holds the OTA core, and the core is its extracted netlist from the drawn l
 its schematic with junction areas and estimated wire loads. Rows marked "schematic" hold no OTA core. signoff's own
 status column reads "on the schematic" for every row of this configuration, but the netlists in the run folders
 hold the extracted core. The two rows at 85 C and 1.62 V are crossings that the three corners
-leave out (`doc/crossings.md`). They are missed and open in `signoff/pending`, as are the model rows and the noise
-stretch row. The crossings run after it also found the gain-boost margin at 59.2 and 59.6 degrees at two
+leave out (`doc/crossings.md`). They are missed and open in `signoff/pending`, as is the noise stretch row. The crossings run after that CI run also found the gain-boost margin at 59.2 and 59.6 degrees at two
 crossings, listed open as well. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
-87.9 to 90.7 dB of DC gain on the extracted core, 1,068 um2).
+87.9 to 90.7 dB of DC gain on the extracted core, 1,068 um2). The model rows had no bench in that run. The model
+bench has since met model_agreement at all three corners (0.18 to 0.22 mV) and gives 61.2 to 64.5 dB of SNDR on
+the model, from its own runs (`doc/model.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -113,4 +114,6 @@ crossings of supply, temperature, process and passives that the three corners le
 outside CI) and writes `doc/crossings.md`. `make layout` draws the OTA core with `scripts/layout_ota_core.py`, runs
 `signoff run signoff/ota_core.toml` (DRC, LVS, extraction and the DC gain on the extracted core) and prints settle
 and the hold loop's margin and crossover at the typical corner with the extracted core beside the schematic's.
-`make model-sndr` is not built yet and says so.
+`make model-sndr` runs the model bench at the typical corner (the block decks that give the behavioural model's
+parameters, the transistor record and the model against it), then prints the SNDR, SFDR and ENOB of a 4096-point
+record on the model and writes its spectrum to `build/model_spectrum.png` (`doc/model.md`).

@@ -5,7 +5,8 @@ receive channel of a wearable ultrasound patch, on SKY130. This sheet describes 
 OTA core drawn. Every figure below comes from `signoff run signoff/kethold.toml` in the CI run of commit 6f2bbf6.
 Figures of benches that hold the OTA core are from its extracted netlist, with every other block as its schematic
 with junction areas and estimated wire loads. The trim DAC, comparator, switch and vocm buffer figures are from
-the schematic alone. The behavioural model is not built yet, so no figure comes from it.
+the schematic alone. The behavioural model's figures are not from that run. They come from the model bench's own
+runs at the three corners and are given in doc/model.md.
 
 ## Ports
 

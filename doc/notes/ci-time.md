@@ -18,3 +18,7 @@ each, 248 minutes in all, the 7 record runs 56 minutes, the start-up runs (now a
 each, and the typ run 14 minutes. The calibration bench runs 7.1 us instead of 9.1 us, but it is still most of
 the run, and the whole is still over the 30 minutes that CI aims at. We have not yet measured how much of each
 run's time the extracted core's wiring capacitors add.
+
+The model bench adds one run a corner. Each simulates the sampler, ota_gain, settle, trim_step and noise decks,
+the transistor record and the model, and took 11 to 14 minutes of CPU at the three corners with four developers
+sharing the machine, most of it in the record (7.5 to 9 minutes) and the settle deck (2.5 to 3 minutes).

@@ -1,0 +1,105 @@
+# Behavioural model
+
+`model/kethold_channel.sv` is a real-number model of one channel for Icarus. It stands in for the transistors
+where a record is too long for ngspice, such as the 4096-point spectrum, and it answers the calibration logic's
+strobes, so the search in `rtl/cal_sar.sv` runs against it unchanged. Each falling clock edge takes the
+differential input x a time t_s later, and the held output is
+
+    y = (1 - 1/(A beta)) x (1 - exp(-t_h/tau)) + a3 x^3 + v_res + n
+
+Here A is the OTA's DC gain, beta the hold loop's feedback factor, tau the hold loop's time constant and t_h the
+time from the start of hold to the read point. v_res is the OTA's offset left after trim, referred to the output
+as (offset + polarity x step x (code - 31.5 + half/2)) / beta, and n is a fixed-seed Gaussian term with the rms
+noise of a held sample. While cal is high the model holds no samples, and each rising strobe sets cmp when that
+same trimmed offset is positive, which is the sign convention of the search and of the trim_step bench.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | high is sample, the falling edge starts hold |
+| vin | input, real | differential input in V |
+| trim[5:0], half, cal, strobe | input | from cal_sar |
+| cmp | output | comparator decision, set on the rising strobe |
+| vout | output, real | held differential output in V, set at the sampling instant |
+
+## Where each parameter comes from
+
+The model bench (`scripts/model_bench.py`, the bench `model` in `signoff/kethold.toml`) runs these decks one
+after another at the corner, each through the header and netlist that signoff gives it, so the OTA core is its
+extracted netlist:
+
+| Parameter | Deck | How it is read |
+|---|---|---|
+| sample_delay_ns | sampler | charge frozen on the sum nodes for a ramp through zero at the falling clock edge |
+| beta | sampler | ratio by which the sum nodes follow the top plates between the s1e and s1 edges |
+| hold_ns | sampler | half period less 1 ns of read point, less the delay from the clock edge to s2 |
+| gain_db | ota_gain | least DC gain over +-0.3 V per side |
+| tau_ns | settle | exponential fitted to the error of the -0.6 to +0.6 V step from 10 mV down to 20 uV |
+| trim_step_mv, trim_polarity | trim_step | short-circuit output current over the code range against gm |
+| offset_mv | trim_step | output current halfway between codes 0 and 63 (zero trim) against gm |
+| noise_uv | noise | the .noise estimate of sampling and hold, combined by analysis.noise |
+| a3 | record | third harmonic of the transistor record in phase with the fundamental |
+
+The time constant comes from the settle deck rather than the loop deck because it costs about 1.5 minutes of CPU
+against 5 to 6, and a fit of the settling tail is what the model's exponential stands for. The loop deck's
+crossover gives much the same figure: 139 MHz at tt in the CI run of commit 6f2bbf6 is 1.15 ns, against 1.08 ns
+from the settle fit. Note that with 47 ns of hold and a time constant near 1.1 ns the settling term is below 1e-18 of x, so tau only matters for a hold
+that is much shorter. At nominal the circuit is symmetric and the OTA offset at zero trim is a few nV.
+
+The sampling instant is not fitted to the record that the model is compared with. The sampler bench gives it 13
+to 17 ps earlier than the instant fitted to the record (`doc/notes/model-sample-instant.md` explains the part
+that we found), which is most of the model's disagreement.
+
+The bench then simulates the transistor record (benches/record.sp, 64 samples of a 4.84375 MHz full-scale tone,
+logic held in reset at code 31 with the half step on), reads its held samples as analysis.record does (1 ns
+before the end of each hold), and runs the model on the same tone and clock with its noise off and the logic in
+reset. agree_rms_mv is the rms of the model's held samples minus the transistors' over those 64 samples. Last it
+runs the model with noise on through the start-up search and a 4096-point record at 1983/4096 of 10 MS/s
+(4.8413 MHz, 1.2 Vpp), and prints its SNDR, SFDR and ENOB. One run costs 11 to 14 CPU minutes, most of it the
+transistor record.
+
+## Figures
+
+These come from `signoff sim signoff/kethold.toml model --corner CORNER -j 1` at each corner on the branch that
+added the bench (OTA core extracted, every other block its schematic). agree_rms_mv compares the model with the
+transistors, and the SNDR, SFDR and ENOB are the model's.
+
+| Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
+|---|---|---|---|---|
+| agree_rms_mv (model against extracted-core record, at most 1) | 0.179 | 0.222 | 0.195 | mV |
+| sndr_db (model, 4096 points, at least 60, stretch) | 62.96 | 64.49 | 61.19 | dB |
+| sfdr_db (model) | 87.3 | 88.8 | 85.5 | dB |
+| enob (model) | 10.17 | 10.42 | 9.87 | bit |
+| gain_db | 90.70 | 87.91 | 89.03 | dB |
+| beta | 0.9106 | 0.9109 | 0.9102 | |
+| tau_ns | 1.083 | 1.095 | 1.079 | ns |
+| hold_ns | 47.24 | 45.93 | 47.78 | ns |
+| trim_step_mv | 0.645 | 0.547 | 0.765 | mV |
+| trim_polarity | 1 | 1 | 1 | |
+| offset_mv | 5.0e-6 | -9.0e-6 | -2.3e-6 | mV |
+| a3 | 1.26e-4 | 4.2e-5 | -5.8e-5 | V/V^3 |
+| noise_uv (estimate from .noise) | 304.2 | 255.1 | 373.0 | uV |
+| sample_delay_ns (sampler bench) | 0.122 | 0.201 | 0.078 | ns |
+| sampling instant fitted to the record, for comparison | 0.135 | 0.218 | 0.091 | ns |
+| search code after start-up | 31 | 31 | 31 | |
+| CPU of the whole bench | 13.4 | 12.3 | 11.2 | min |
+
+The SNDR is set almost entirely by the noise term, since a3 puts the third harmonic near -100 dBc. At ff the
+noise estimate (373 uV) leaves 61.2 dB, close to the 60 dB of the stretch row.
+
+## Running it
+
+`make model-sndr` runs the bench at tt_27C_1v80, prints the SNDR, SFDR and ENOB of the model's 4096-point record
+and writes its spectrum to `build/model_spectrum.png`. The model's own testbench can also be run by hand:
+
+    iverilog -g2012 -o build/record_tb.vvp model/record_tb.sv model/kethold_channel.sv rtl/cal_sar.sv
+    vvp -n build/record_tb.vvp +gain_db=90.7 +beta=0.91 +tau_ns=1.08 +hold_ns=47.2 +trim_step_mv=0.645 \
+        +trim_polarity=1 +offset_mv=3.3 +a3=1.3e-4 +noise_uv=304 +sample_delay_ns=0.122 +seed=1 \
+        +points=4096 +bin=1983 +noise=1 +search=1 +out=build/model_record.txt
+
+Every model parameter must be given, and the bench stops otherwise. The options are points, bin (the tone is
+bin/points of 10 MS/s), amplitude_v (differential peak, 0.6 by default), noise (0 turns n off), search (0 keeps
+en low, so the code stays at zero trim) and start_ns (the first falling edge recorded). The input is only
+evaluated on a 1 ps grid from 0.5 ns before to 2 ns after each falling edge, because a continuous update would
+cost millions of events a sample, so sample_delay_ns must lie in that window.
