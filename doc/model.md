@@ -56,8 +56,8 @@ logic held in reset at code 31 with the half step on), reads its held samples as
 before the end of each hold), and runs the model on the same tone and clock with its noise off and the logic in
 reset. agree_rms_mv is the rms of the model's held samples minus the transistors' over those 64 samples. Last it
 runs the model with noise on through the start-up search and a 4096-point record at 1983/4096 of 10 MS/s
-(4.8413 MHz, 1.2 Vpp), and prints its SNDR, SFDR and ENOB. One run costs 11 to 14 CPU minutes, most of it the
-transistor record.
+(4.8413 MHz, 1.2 Vpp), and prints its SNDR, SFDR and ENOB. One run costs 11 to 16 CPU minutes on this shared
+machine, most of it the transistor record.
 
 ## Figures
 
@@ -91,7 +91,8 @@ noise estimate (373 uV) leaves 61.2 dB, close to the 60 dB of the stretch row.
 ## Running it
 
 `make model-sndr` runs the bench at tt_27C_1v80, prints the SNDR, SFDR and ENOB of the model's 4096-point record
-and writes its spectrum to `build/model_spectrum.png`. The model's own testbench can also be run by hand:
+and writes its spectrum to `build/model_spectrum.png`. Its run repeated every tt figure above exactly (fixed
+seeds), in 16.1 CPU minutes. The model's own testbench can also be run by hand:
 
     iverilog -g2012 -o build/record_tb.vvp model/record_tb.sv model/kethold_channel.sv rtl/cal_sar.sv
     vvp -n build/record_tb.vvp +gain_db=90.7 +beta=0.91 +tau_ns=1.08 +hold_ns=47.2 +trim_step_mv=0.645 \
