@@ -20,5 +20,6 @@ the run, and the whole is still over the 30 minutes that CI aims at. We have not
 run's time the extracted core's wiring capacitors add.
 
 The model bench adds one run a corner. Each simulates the sampler, ota_gain, settle, trim_step and noise decks,
-the transistor record and the model, and took 11 to 16 minutes of CPU over the three corners and one rerun at tt, with four developers
-sharing the machine, most of it in the record (7.5 to 9 minutes) and the settle deck (2.5 to 3 minutes).
+the transistor record and the model. It took 11 to 16 minutes of CPU over the three corners and one rerun at tt,
+with four developers sharing the machine, most of it in the record (7.5 to 9 minutes) and the settle deck (2.5 to
+3.5 minutes).
