@@ -124,4 +124,6 @@ outside CI) and writes `doc/crossings.md`. `make layout` draws the OTA core with
 `signoff run signoff/ota_core.toml` (DRC, LVS, extraction and the DC gain on the extracted core) and prints settle
 and the hold loop's margin and crossover at the typical corner with the extracted core beside the schematic's.
 `make plots` runs settle, loop, cal and record at the typical corner and redraws the datasheet's waveform
-plots with `scripts/datasheet_plots.py`. `make model-sndr` is not built yet and says so.
+plots with `scripts/datasheet_plots.py`. `make model-sndr` runs the model bench at the typical corner (the block decks that give the behavioural model's
+parameters, the transistor record and the model against it), then prints the SNDR, SFDR and ENOB of a 4096-point
+record on the model and writes its spectrum to `build/model_spectrum.png` (`doc/model.md`).

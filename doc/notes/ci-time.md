@@ -38,3 +38,10 @@ times and offsets:
 The differences are under 1 uV against the 0.6 mV row, so the bench now runs at 1 ns. The record bench keeps its
 0.2 ns ceiling. At 1 ns it gave the same held error (0.080 against 0.078 mV at tt_27C_1v80) but an SFDR of 93.9 dB
 against 87.4 dB, and a coarser step must not be the reason that a spur disappears.
+
+## The model bench
+
+The model bench adds one run a corner. Each simulates the sampler, ota_gain, settle, trim_step and noise decks,
+the transistor record and the model. It took 11 to 16 minutes of CPU over the three corners and one rerun at tt,
+with four developers sharing the machine, most of it in the record (7.5 to 9 minutes) and the settle deck (2.5 to
+3.5 minutes).
