@@ -97,17 +97,16 @@ Every other figure held its row at every crossing.
 
 ## Waveforms
 
-These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-24, with the extracted OTA core, made
-by `scripts/datasheet_plots.py` from the run folders of the settle, loop, cal and record benches. That run
-came before the two later changes to the design (the auxiliary amplifiers' compensation and the en
-synchronizer), so the search in the calibration trace ends 0.2 us earlier than it does now.
+These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-24, on the design of commit f79ebf1
+with the extracted OTA core, made by `scripts/datasheet_plots.py` from the run folders of the settle, loop, cal
+and record benches.
 
 The settling transient shows the differential output through the hold phase after the -0.6 to +0.6 V step,
 with the 0.6 mV band and the read point 40 ns into hold.
 
 ![Settling transient, settle bench](settle_transient.png)
 
-The hold loop crosses 0 dB at 139 MHz with 84.0 degrees of phase margin. The bend above 300 MHz is the
+The hold loop crosses 0 dB at 138 MHz with 83.7 degrees of phase margin in that run. The bend above 300 MHz is the
 gain-boost doublet, and the folding-node pole sits near 2.4 GHz.
 
 ![Hold-loop gain, loop bench](hold_loop_bode.png)
@@ -117,6 +116,10 @@ integrates in each 800 ns slot, and the comparator's decision at each strobe set
 which with the half-step element on is exact zero trim.
 
 ![Calibration trace, cal bench](cal_trace.png)
+
+The record bench in that run held its 64 samples within 0.066 mV rms of an ideal sample-and-hold, with an
+SFDR of 91.7 dB. Both are better than the CI figures at tt_27C_1v80 in the table above, which came from the
+design before the auxiliary amplifiers' compensation was raised.
 
 ![Spectrum of the 64 held samples, record bench](record_spectrum.png)
 
