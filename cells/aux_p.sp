@@ -1,4 +1,5 @@
 * gain-boost amplifier for the folding nodes, PMOS inputs
+* vbpc is not used inside. The pin stays so that ota and the loop benches keep one pin order.
 .subckt aux_p inp inn out vbp vbn vbnc vbpc vdd vss
 
 * tail

@@ -15,12 +15,19 @@ XMncasrep vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.
 XMsinkrep vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, the sinks' unit at the sinks' Vds
 
 * NMOS cascode bias
-XMvbncfeed vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, 10 uA from vbp
-XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, puts vfold about 0.07 V above the sink Vdsat
+* The diode is L = 1.0 so that vfold follows the sink Vdsat over process and temperature. At
+* L = 1.4 the sinks kept 113 mV at ss 85 C against 70 to 80 mV elsewhere, and the core NMOS
+* cascodes lacked that margin at the low end of the swing.
+XMvbncfeed vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 PMOS units, 15 uA from vbp
+XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, puts vfold 70 to 105 mV above the sink Vdsat
 
 * PMOS cascode bias
-XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
-XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ weak diode, leaves the output sources about 0.05 V above Vdsat at ss
+* Two diodes in parallel. An L = 0.5 diode alone leaves the output sources 61 mV at ss and
+* 131 mV at ff (85 C, 1.62 V), and the core PMOS cascodes lack the difference at the top of the
+* swing on fast devices. An L = 0.18 diode alone errs the other way.
+XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 NMOS units, 22 uA from vbn
+XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode, the cascode's own Vth
+XMvbpcl vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode beside it, so the output sources keep 57 to 76 mV over process
 
 * CMFB control level, cascoded so the unit sits at vsrc like the output sources
 XMctlfeed vbctrl vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn

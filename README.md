@@ -44,12 +44,12 @@ bench holds the OTA core, and the core is its extracted netlist from the drawn l
 its schematic with junction areas and estimated wire loads. Rows marked "schematic" hold no OTA core. signoff's own
 status column reads "on the schematic" for every row of this configuration, but the netlists in the run folders
 hold the extracted core. The two rows at 85 C and 1.62 V are crossings that the three corners
-leave out (`doc/crossings.md`). They are missed and open in `signoff/pending`, as are the model rows and the noise
-stretch row. The crossings run after it also found the gain-boost margin at 59.2 and 59.6 degrees at two
-crossings. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
+leave out (`doc/crossings.md`). They were missed in that run and are met since the bias change below. The model
+rows and the noise stretch row are open in `signoff/pending`. The crossings run after it also found the
+gain-boost margin at 59.2 and 59.6 degrees at two crossings. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
 87.9 to 90.7 dB of DC gain on the extracted core, 1,068 um2).
 
-Four changes came after that run, and the whole of CI has not been run on them. Each was checked with
+Five changes came after that run, and the whole of CI has not been run on them. Each was checked with
 `signoff sim` of its own benches, extracted core:
 
 | Change | Benches run | Figures |
@@ -58,6 +58,7 @@ Four changes came after that run, and the whole of CI has not been run on them. 
 | en through a two-flop synchronizer, so done comes 2 cycles later | logic, flow, cal, typ and cosim_smoke at tt_27C_1v80, cal sample 1 at ss_m20C_1v62 | cal_time 5.29 us, function_typ 0.089 mV, 1157 logic cases with no failure, hold slack 0.157 ns |
 | calibration bench at a 1 ns step ceiling | cal at tt_27C_1v80 and two samples at ss_m20C_1v62 against the old bench | same codes, offsets within 1 uV, half the CPU time |
 | two planted faults: trim DAC units at twice the width, output reset released a cycle early | trim_step on a patched copy, the logic bench on a patched copy | trim_step 1.01 mV against 0.8 mV, 1142 logic failures |
+| aux_p cascode gate of its own, wider aux_p mirror and cascodes, vfold and vsrc from new diodes (the note on the OTA at 85 C and 1.62 V) | ota_gain, cm_loop, boost_loop, loop at the three corners, settle at ss_m20C_1v62, ota_gain and cm_loop at ss and ff at 85 C and 1.62 V, boost_loop at four crossings | ota_gain 88.19 to 90.14 dB (80.22 and 80.23 at 85 C, 1.62 V), ota_headroom 50.63 to 78.41 mV (65.73 and 66.49), boost_pm 62.05 to 65.63 deg (61.34 to 65.23 at the crossings), hold_pm 83.09 to 83.74 deg, boost_window 1.66, settle 0.002 mV |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
