@@ -9,8 +9,8 @@ The [[fault]] entry holds it to the trim_step row. With the patch applied to a c
 signoff/kethold.toml trim_step --corner tt_27C_1v80` (extracted OTA core) gave 1.011 mV against the row's
 0.8 mV, so the row is missed and the fault is caught.
 
-The model takes its trim step from the same trim_step deck. We ran the model bench once on the patched copy
-and once on the unpatched tree of the same commit, both with `signoff sim signoff/kethold.toml model --corner
+The model takes its trim step from the same trim_step deck. We ran the model bench on commit 71e9cfe, which came
+before the later change to the bias levels, once on a patched copy and once unpatched, both with `signoff sim signoff/kethold.toml model --corner
 tt_27C_1v80`:
 
 | Model figure | Unpatched | Patched |
