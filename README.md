@@ -37,69 +37,59 @@ every channel bench that holds the core simulates its extracted netlist.
 
 ## Results
 
-The table is `spec/table.md` of the CI run of `signoff run signoff/kethold.toml` on commit 6f2bbf6 (54 minutes for
-the whole of CI on 8 cores), at the corners tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, and over fixed-seed
+The table is `spec/table.md` of the CI run of `signoff run signoff/kethold.toml` on commit 292f019 (47.6 minutes
+for the whole of CI on 8 cores), at the corners tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, and over fixed-seed
 mismatch samples where a row says so. The View column says what was simulated. In rows marked "extracted core" the
 bench holds the OTA core, and the core is its extracted netlist from the drawn layout while every other block is
-its schematic with junction areas and estimated wire loads. Rows marked "schematic" hold no OTA core. signoff's own
-status column reads "on the schematic" for every row of this configuration, but the netlists in the run folders
-hold the extracted core. The two rows at 85 C and 1.62 V are crossings that the three corners
-leave out (`doc/crossings.md`). They were missed in that run and are met since the bias change below. The model
-rows and the noise stretch row are open in `signoff/pending`. The crossings run after it also found the
-gain-boost margin at 59.2 and 59.6 degrees at two crossings. The drawn core passes its own `signoff run signoff/ota_core.toml` in the same CI run (DRC, LVS, and
-87.9 to 90.7 dB of DC gain on the extracted core, 1,068 um2).
-
-Five changes came after that run, and the whole of CI has not been run on them. Each was checked with
-`signoff sim` of its own benches, extracted core:
-
-| Change | Benches run | Figures |
-|---|---|---|
-| aux_p compensation 10 to 15 fF, aux_n 50 to 60 fF | boost_loop, loop at the three corners, settle at ss_m20C_1v62, boost_loop at the two crossings | boost_pm 65.3 to 68.6 deg (63.2 at the crossings), hold_pm 83.1 to 84.0 deg, boost_window 1.66, settle 0.0018 mV |
-| en through a two-flop synchronizer, so done comes 2 cycles later | logic, flow, cal, typ and cosim_smoke at tt_27C_1v80, cal sample 1 at ss_m20C_1v62 | cal_time 5.29 us, function_typ 0.089 mV, 1157 logic cases with no failure, hold slack 0.157 ns |
-| calibration bench at a 1 ns step ceiling | cal at tt_27C_1v80 and two samples at ss_m20C_1v62 against the old bench | same codes, offsets within 1 uV, half the CPU time |
-| two planted faults: trim DAC units at twice the width, output reset released a cycle early | trim_step on a patched copy, the logic bench on a patched copy | trim_step 1.01 mV against 0.8 mV, 1142 logic failures |
-| aux_p cascode gate of its own, wider aux_p mirror and cascodes, vfold and vsrc from new diodes (the note on the OTA at 85 C and 1.62 V) | ota_gain, cm_loop, boost_loop, loop at the three corners, settle at ss_m20C_1v62, ota_gain and cm_loop at ss and ff at 85 C and 1.62 V, boost_loop at four crossings | ota_gain 88.19 to 90.14 dB (80.22 and 80.23 at 85 C, 1.62 V), ota_headroom 50.63 to 78.41 mV (65.73 and 66.49), boost_pm 62.05 to 65.63 deg (61.34 to 65.23 at the crossings), hold_pm 83.09 to 83.74 deg, boost_window 1.66, settle 0.002 mV |
+its schematic with junction areas and estimated wire loads. Rows marked "schematic" hold no OTA core, and rows
+marked "model" are figures of the behavioural model (`doc/model.md`), whose parameters come from block decks on
+the extracted core at the same corner. signoff's own status column reads "on the schematic" for every row of this
+configuration, but the netlists in the run folders hold the extracted core. The two rows at 85 C and 1.62 V are
+crossings that the three corners leave out (`doc/crossings.md`, `doc/notes/ota-hot-low-supply.md`). The noise
+stretch row is missed and open in `signoff/pending`. The drawn core passes its own `signoff run
+signoff/ota_core.toml` in the same CI run (DRC, LVS, and the DC gain on the extracted core, 1,068 um2), and the
+four planted faults of the two configurations were each caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Output error 40 ns into hold against its value at the end of a 500 ns hold, after a -0.6 to +0.6 V differential step | at most 0.6 | 0.0015 | mV | ff_85C_1v98 | 0.0003 | 0.0015 | extracted core | met |
-| OTA DC gain, least over a swing of +-0.3 V per side | at least 80 | 87.915 | dB | ss_m20C_1v62 | 87.915 | 90.699 | extracted core | met |
-| Hold-loop phase margin | at least 60 | 83.45 | deg | ff_85C_1v98 | 83.45 | 84.353 | extracted core | met |
-| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record | at least 62 | 83.513 | dB | ff_85C_1v98 | 83.513 | 87.383 | extracted core | met |
-| OTA input-referred offset after calibration, magnitude, fixed-seed mismatch | at most 0.6 | 0.36823 | mV | ff_85C_1v98 sample 8 | 0.0012298 | 0.36823 | extracted core | met |
-| Calibration done, from the rising edge of enable | at most 10 | 5.0903 | us | ss_m20C_1v62 | 5.0903 | 5.0903 | extracted core | met |
-| Power from the supply and the bias input, 10 MS/s | at most 5 | 1.5691 | mW | tt_27C_1v80 | 1.5691 | 1.5691 | extracted core | met |
-| SNDR over a 4096-point record, behavioural model | at least 60 |  | dB |  |  |  | model | not measured (stretch) |
-| Differential output noise, rms, an estimate from .noise | at most 200 | 372.99 | uV | ff_85C_1v98 | 255.09 | 372.99 | extracted core | missed (stretch) |
-| Channel output offset before trim, magnitude | no limit | 0.34638 | mV | tt_27C_1v80 sample 1 | 0.076459 | 13.066 | extracted core | measured (stretch) |
-| Channel output offset after trim, magnitude | no limit | 0.3061 | mV | tt_27C_1v80 sample 1 | 0.0015558 | 0.43169 | extracted core | measured (stretch) |
-| Whole channel from enable, calibration through the logic with the tone on, then a 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.085054 | mV | tt_27C_1v80 | 0.085054 | 0.085054 | extracted core | met |
-| 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.10005 | mV | ff_85C_1v98 | 0.078069 | 0.10005 | extracted core | met |
-| Common-mode feedback loop phase margin, hold phase | at least 60 | 88.56 | deg | ss_m20C_1v62 | 88.56 | 88.61 | extracted core | met |
-| Gain-boost loop phase margin, worse of the two auxiliary loops | at least 60 | 61.53 | deg | ff_85C_1v98 | 61.53 | 64.08 | extracted core | met |
+| Output error 40 ns into hold against its value at the end of a 500 ns hold, after a -0.6 to +0.6 V differential step | at most 0.6 | 0.002 | mV | ss_m20C_1v62 | 0 | 0.002 | extracted core | met |
+| OTA DC gain, least over a swing of +-0.3 V per side | at least 80 | 88.186 | dB | ff_85C_1v98 | 88.186 | 90.143 | extracted core | met |
+| Hold-loop phase margin | at least 60 | 83.094 | deg | ff_85C_1v98 | 83.094 | 83.739 | extracted core | met |
+| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record | at least 62 | 83.799 | dB | ff_85C_1v98 | 83.799 | 88.635 | extracted core | met |
+| OTA input-referred offset after calibration, magnitude, fixed-seed mismatch | at most 0.6 | 0.3786 | mV | tt_27C_1v80 sample 6 | 0.0013816 | 0.3786 | extracted core | met |
+| Calibration done, from the rising edge of enable | at most 10 | 5.2903 | us | ss_m20C_1v62 | 5.2903 | 5.2903 | extracted core | met |
+| Power from the supply and the bias input, 10 MS/s | at most 5 | 1.6414 | mW | tt_27C_1v80 | 1.6414 | 1.6414 | extracted core | met |
+| SNDR over a 4096-point record, behavioural model | at least 60 | 61.44 | dB | ff_85C_1v98 | 61.44 | 64.58 | model | met (stretch) |
+| Differential output noise, rms, an estimate from .noise | at most 200 | 361.94 | uV | ff_85C_1v98 | 252.29 | 361.94 | extracted core | missed (stretch) |
+| Channel output offset before trim, magnitude | no limit | 0.81895 | mV | tt_27C_1v80 sample 1 | 0.56152 | 9.0753 | extracted core | measured (stretch) |
+| Channel output offset after trim, magnitude | no limit | 0.055751 | mV | tt_27C_1v80 sample 1 | 0.00641 | 0.42508 | extracted core | measured (stretch) |
+| Whole channel from enable, calibration through the logic with the tone on, then a 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.092126 | mV | tt_27C_1v80 | 0.092126 | 0.092126 | extracted core | met |
+| 64-sample record: rms error of the held samples against an ideal sample-and-hold sampling at the fitted instant | at most 1 | 0.11066 | mV | ff_85C_1v98 | 0.080699 | 0.11066 | extracted core | met |
+| Common-mode feedback loop phase margin, hold phase | at least 60 | 88.281 | deg | ff_85C_1v98 | 88.281 | 88.531 | extracted core | met |
+| Gain-boost loop phase margin, worse of the two auxiliary loops | at least 60 | 62.045 | deg | ff_85C_1v98 | 62.045 | 65.633 | extracted core | met |
 | From the end of a 1 us supply ramp, time until the output common mode and the cascode nodes stay within 10 mV of their final values | at most 2 | 1.1991 | us | ss_m20C_1v62 | 1.0991 | 1.1991 | extracted core | met |
-| Behavioural model hold samples against the transistors, rms over the 64-sample record | at most 1 |  | mV |  |  |  | model | not measured |
+| Behavioural model hold samples against the transistors, rms over the 64-sample record | at most 1 | 0.22448 | mV | ss_m20C_1v62 | 0.17844 | 0.22448 | model | met |
 | Self-checking logic bench around the model, failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | logic | met |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | logic | met |
 | Routing violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | logic | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 77.419 | ns | tt_27C_1v80 | 77.419 | 77.419 | logic | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.29474 | ns | tt_27C_1v80 | 0.29474 | 0.29474 | logic | met |
-| Running output common mode against vdd/2 with the CMFB clocked, magnitude | at most 25 | 9.1477 | mV | ff_85C_1v98 | 3.2584 | 9.1477 | extracted core | met |
-| Buffered vocm against vdd/2 while it feeds the switched CMFB load, magnitude | at most 25 | 0.9474 | mV | ss_m20C_1v62 | 0.1317 | 0.9474 | extracted core | met |
-| Least Vds - Vdsat over the OTA's devices in hold, with the outputs at the running common mode of the clocked CMFB | at least 50 | 50.845 | mV | ss_m20C_1v62 | 50.845 | 74.076 | extracted core | met |
-| OTA DC gain at 85 C and 1.62 V on slow and fast devices, least over a swing of +-0.3 V per side | at least 80 | 73.055 | dB | ss_m20C_1v62 temp=85 vdd=1.62 | 73.055 | 75.704 | extracted core | missed |
-| Least Vds - Vdsat over the OTA's devices in hold at 85 C and 1.62 V on slow and fast devices, outputs at the running common mode | at least 50 | -35.31 | mV | ss_m20C_1v62 temp=85 vdd=1.62 | -35.31 | 22.276 | extracted core | missed |
-| Trim step referred to the OTA input | at most 0.8 | 0.76469 | mV | ff_85C_1v98 | 0.54748 | 0.76469 | extracted core | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 77.928 | ns | tt_27C_1v80 | 77.928 | 77.928 | logic | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.15668 | ns | tt_27C_1v80 | 0.15668 | 0.15668 | logic | met |
+| Running output common mode against vdd/2 with the CMFB clocked, magnitude | at most 25 | 8.7822 | mV | ff_85C_1v98 | 3.1446 | 8.7822 | extracted core | met |
+| Buffered vocm against vdd/2 while it feeds the switched CMFB load, magnitude | at most 25 | 0.9538 | mV | ss_m20C_1v62 | 0.1321 | 0.9538 | extracted core | met |
+| Least Vds - Vdsat over the OTA's devices in hold, with the outputs at the running common mode of the clocked CMFB | at least 50 | 50.627 | mV | ss_m20C_1v62 | 50.627 | 78.406 | extracted core | met |
+| OTA DC gain at 85 C and 1.62 V on slow and fast devices, least over a swing of +-0.3 V per side | at least 80 | 80.216 | dB | ff_85C_1v98 temp=85 vdd=1.62 | 80.216 | 80.227 | extracted core | met |
+| Least Vds - Vdsat over the OTA's devices in hold at 85 C and 1.62 V on slow and fast devices, outputs at the running common mode | at least 50 | 65.726 | mV | ss_m20C_1v62 temp=85 vdd=1.62 | 65.726 | 66.49 | extracted core | met |
+| Trim step referred to the OTA input | at most 0.8 | 0.76279 | mV | ff_85C_1v98 | 0.54975 | 0.76279 | extracted core | met |
 | Worst code-to-code step error of the trim DAC, fixed-seed mismatch | at most 0.15 | 0.11292 | step | tt_27C_1v80 sample 6 | 0.064125 | 0.11292 | schematic | met |
 | Comparator decides +-1 mV correctly at 0.8 and 1.0 V common mode | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | schematic | met |
 | Worst Ron of the bootstrapped switches over 0.51 to 1.11 V | at most 100 | 62.62 | ohm | ss_m20C_1v62 | 52.443 | 62.62 | schematic | met |
 | A higher trim code raises outp against outn, as the search assumes | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | extracted core | met |
 | The logic in d_cosim: the code found with cmp held low | at least 63 | 63 |  | tt_27C_1v80 | 63 | 63 | logic | met |
 | The logic in d_cosim: the code found with cmp held high | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | logic | met |
-| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record, fixed-seed mismatch | at least 62 | 85.779 | dB | tt_27C_1v80 sample 1 | 85.779 | 89.374 | extracted core | met |
-| Each gain-boost crossover against the window from the hold-loop crossover to the folding-node pole, least ratio (above 1 inside) | at least 1 | 1.8971 |  | ss_m20C_1v62 | 1.8971 | 2.1109 | extracted core | met |
+| SFDR at 4.84375 MHz, 1.2 Vpp differential, 64-point record, fixed-seed mismatch | at least 62 | 88.656 | dB | tt_27C_1v80 sample 1 | 88.656 | 95.35 | extracted core | met |
+| Each gain-boost crossover against the window from the hold-loop crossover to the folding-node pole, least ratio (above 1 inside) | at least 1 | 1.6636 |  | ss_m20C_1v62 | 1.6636 | 1.8134 | extracted core | met |
 | Half-step element against a code step, positive where it moves the trim as a higher code does | at least 0.4, at most 0.6 | 0.5002 | step | ss_m20C_1v62 | 0.50013 | 0.5002 | schematic | met |
-| vocm buffer loop phase margin, unity gain into its decoupling and the CMFB refresh capacitors | at least 60 | 70.767 | deg | ss_m20C_1v62 | 70.767 | 86.673 | schematic | met |
+| vocm buffer loop phase margin, unity gain into its decoupling and the CMFB refresh capacitors | at least 60 | 70.786 | deg | ss_m20C_1v62 | 70.786 | 86.679 | schematic | met |
 
 ## Tools
 

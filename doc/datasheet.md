@@ -2,11 +2,12 @@
 
 kethold is a 10 MS/s fully differential sample-and-hold with start-up offset calibration, for the ADC of one
 receive channel of a wearable ultrasound patch, on SKY130. This sheet describes the transistor design with its
-OTA core drawn. Every figure below comes from `signoff run signoff/kethold.toml` in the CI run of commit 6f2bbf6.
-Figures of benches that hold the OTA core are from its extracted netlist, with every other block as its schematic
-with junction areas and estimated wire loads. The trim DAC, comparator, switch and vocm buffer figures are from
-the schematic alone. The behavioural model's figures are not from that run. They come from the model bench's own
-runs at the three corners and are given in doc/model.md.
+OTA core drawn. Unless a paragraph says otherwise, every figure comes from `signoff run signoff/kethold.toml` in
+the CI run of commit 292f019 (47.6 minutes for the whole of CI on 8 cores). Figures of benches that hold the OTA
+core are from its extracted netlist, with every other block as its schematic with junction areas and estimated
+wire loads. The trim DAC, comparator, switch and vocm buffer figures are from the schematic alone. The
+behavioural model's figures come from the model bench of the same run, with its parameters simulated at each
+corner on the extracted core.
 
 ## Ports
 
@@ -45,41 +46,79 @@ more. done rises on the 53rd clock edge after en, 5.29 us after it in the cal be
 
 | Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit | View |
 |---|---|---|---|---|---|---|
-| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0003 | 0.0003 | 0.0015 | mV | extracted core |
-| OTA DC gain, least over +-0.3 V per side | at least 80 | 90.7 | 87.9 | 89.0 | dB | extracted core |
-| Hold-loop phase margin | at least 60 | 84.0 | 84.4 | 83.5 | deg | extracted core |
+| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0002 | 0.0020 | under 0.0001 | mV | extracted core |
+| OTA DC gain, least over +-0.3 V per side | at least 80 | 90.1 | 88.5 | 88.2 | dB | extracted core |
+| Hold-loop phase margin | at least 60 | 83.6 | 83.7 | 83.1 | deg | extracted core |
 | Hold-loop crossover | | 139 | 136 | 140 | MHz | extracted core |
-| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 352, 280 | 351, 258 | 340, 295 | MHz | extracted core |
+| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 293, 241 | 287, 226 | 287, 253 | MHz | extracted core |
 | Folding-node pole without the boost | | 2,450 | 2,510 | 2,390 | MHz | extracted core |
-| Gain-boost loop phase margin, worse loop | at least 60 | 62.8 | 64.1 | 61.5 | deg | extracted core |
-| CMFB loop phase margin | at least 60 | 88.6 | 88.6 | 88.6 | deg | extracted core |
+| Gain-boost loop phase margin, worse loop | at least 60 | 63.2 | 65.6 | 62.0 | deg | extracted core |
+| CMFB loop phase margin | at least 60 | 88.3 | 88.5 | 88.3 | deg | extracted core |
 | vocm buffer loop phase margin | at least 60 | 76.6 | 70.8 | 86.7 | deg | schematic |
-| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 87.4 | 86.4 | 83.5 | dB | extracted core |
-| Held-sample error against an ideal sample-and-hold | at most 1 | 0.078 | 0.083 | 0.100 | mV rms | extracted core |
-| Sampling instant after the falling clock edge, fitted | | 0.13 | 0.22 | 0.09 | ns | extracted core |
-| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.31 | 0.27 | 0.37 | mV | extracted core |
-| Calibration time from en | at most 10 | 5.09 | 5.09 | 5.09 | us | extracted core |
+| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 88.6 | 85.8 | 83.8 | dB | extracted core |
+| Held-sample error against an ideal sample-and-hold | at most 1 | 0.081 | 0.086 | 0.111 | mV rms | extracted core |
+| Sampling instant after the falling clock edge, fitted | | 0.135 | 0.218 | 0.091 | ns | extracted core |
+| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.38 | 0.22 | 0.37 | mV | extracted core |
+| Calibration time from en | at most 10 | 5.29 | 5.29 | 5.29 | us | extracted core |
 | Trim step at the OTA input | at most 0.8 | 0.65 | 0.55 | 0.76 | mV | extracted core |
-| Running output common mode against vdd/2 | at most 25 | 3.3 | 4.3 | 9.1 | mV | extracted core |
+| Running output common mode against vdd/2 | at most 25 | 3.1 | 3.8 | 8.8 | mV | extracted core |
 | vocm against vdd/2 | at most 25 | 0.32 | 0.95 | 0.13 | mV | extracted core |
-| Least Vds - Vdsat in the OTA, in hold | at least 50 | 69.1 | 50.8 | 74.1 | mV | extracted core |
-| Power at 10 MS/s | at most 5 (tt) | 1.57 | 1.31 | 1.94 | mW | extracted core |
-| Output noise, estimate (stretch) | at most 200 | 304 | 255 | 373 | uV rms | extracted core |
+| Least Vds - Vdsat in the OTA, in hold | at least 50 | 64.2 | 50.6 | 78.4 | mV | extracted core |
+| Power at 10 MS/s | at most 5 (tt) | 1.64 | 1.38 | 2.02 | mW | extracted core |
+| Output noise, estimate (stretch) | at most 200 | 297 | 252 | 362 | uV rms | extracted core |
 | Start-up after a 1 us supply ramp | at most 2 | 1.10 | 1.20 | 1.10 | us | extracted core |
+| Model against the transistors, rms over the 64-sample record | at most 1 | 0.178 | 0.224 | 0.211 | mV | model and extracted core |
+| SNDR of the model, 4096 points (stretch) | at least 60 | 63.2 | 64.6 | 61.4 | dB | model |
 
 The limits without a source in the specification (the boost window, common-mode levels, headroom, trim step and
 vocm margin) are the project's own rows. The gain-boost crossovers lie between the hold loop's crossover and the
-folding-node pole at every corner, at least 1.90 times the former and 6.9 times below the latter (row
-boost_window). SFDR over 4 mismatch samples at tt_27C_1v80 was 85.8 to 89.4 dB.
+folding-node pole at every corner, at least 1.66 times the former (row boost_window) and more than 8 times below
+the latter. The settling error is read from two values that the bench resolves to 0.1 uV, so the ff figure
+means that they agreed to that resolution. SFDR over 4 mismatch samples at tt_27C_1v80 was 88.7 to 95.4 dB.
 
-With the tone on through calibration, the whole channel at tt_27C_1v80 (make typ) holds its 64 samples within
-0.085 mV rms of an ideal sample-and-hold. The channel's output offset was 0.08 to 13.1 mV before trim and 0.002
-to 0.43 mV after, over the 24 mismatch samples. Without mismatch the search ends on code 31, zero trim, at every
-corner, with the OTA offset under 2 uV.
+With the tone on through calibration, the whole channel at tt_27C_1v80 (the typ bench) holds its 64 samples within
+0.092 mV rms of an ideal sample-and-hold, with 87.1 dB of SFDR. The channel's output offset was 0.56 to 9.1 mV
+before trim and 0.006 to 0.43 mV after, over the 24 mismatch samples. Without mismatch the search ends on code 31,
+zero trim, at every corner, with the OTA offset under 0.2 uV.
 
 The noise figure is an estimate from two .noise runs (the charge sampled on Cs and the output noise in hold, with
 the switches as their on-state devices), because ngspice has no periodic noise analysis. Its stretch limit is
 missed at every corner. The aux amplifiers and the core's sinks give most of it (doc/notes/noise-aux-ff.md).
+
+![Spectrum of the 64 held samples of the typ bench after calibration, CI run of 292f019, extracted OTA core](typ_spectrum.png)
+
+## Behavioural model
+
+`model/kethold_channel.sv` holds each sample as
+
+    y = (1 - 1/(A beta)) x (1 - exp(-t_h/tau)) + a3 x^3 + v_res + n
+
+with the DC gain A, feedback factor beta, time constant tau, hold time t_h, third-order term a3, residual offset
+v_res and noise n, and it answers the calibration logic's strobes so that `rtl/cal_sar.sv` runs its search against
+it. The model bench simulates the sampler, ota_gain, settle, trim_step and noise decks and the transistor record at
+the corner, takes the parameters from them, and compares the model's 64 held samples with the transistors'
+(doc/model.md). These are its figures in the CI run.
+
+| Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
+|---|---|---|---|---|
+| Model against the transistors, rms | 0.178 | 0.224 | 0.211 | mV |
+| SNDR of the model, 4096 points, noise on | 63.2 | 64.6 | 61.4 | dB |
+| SFDR of the model | 87.6 | 89.0 | 85.9 | dB |
+| ENOB of the model | 10.20 | 10.44 | 9.91 | bit |
+| gain_db (ota_gain) | 90.14 | 88.46 | 88.19 | dB |
+| beta (sampler) | 0.9106 | 0.9109 | 0.9102 | |
+| tau_ns (settle) | 1.077 | 1.077 | 1.066 | ns |
+| trim_step_mv (trim_step) | 0.645 | 0.550 | 0.763 | mV |
+| a3 (record) | -8.6e-5 | 3.4e-5 | 2.7e-4 | V/V^3 |
+| noise_uv (noise, estimate) | 297 | 252 | 362 | uV |
+| sample_delay_ns (sampler) | 0.122 | 0.201 | 0.078 | ns |
+| Search code after start-up | 31 | 31 | 31 | |
+
+The model's SNDR is set almost entirely by the noise estimate. Most of the disagreement with the transistors
+comes from the sampling instant, which the sampler bench gives 13 to 17 ps earlier than the instant fitted to the
+record (doc/notes/model-sample-instant.md).
+
+![Spectrum of 4096 held samples of the model, parameters from tt_27C_1v80, CI run of 292f019](model_spectrum.png)
 
 ## Corners and crossings
 
@@ -93,11 +132,9 @@ on aux_p and 60 fF on aux_n it reads 63.5 and 63.2 degrees there, from `signoff 
 extracted core (doc/notes/boost-margin-crossings.md). The whole crossings table has not been rerun since.
 Every other figure held its row at every crossing.
 
-![Spectrum of the 64 held samples of the typ bench, CI run of 6f2bbf6, extracted OTA core](typ_spectrum.png)
-
 ## Waveforms
 
-These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-24, on the design of commit f79ebf1
+These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-24, on commit 292f019, the design of the CI run,
 with the extracted OTA core, made by `scripts/datasheet_plots.py` from the run folders of the settle, loop, cal
 and record benches.
 
@@ -106,7 +143,7 @@ with the 0.6 mV band and the read point 40 ns into hold.
 
 ![Settling transient, settle bench](settle_transient.png)
 
-The hold loop crosses 0 dB at 138 MHz with 83.7 degrees of phase margin in that run. The bend above 300 MHz is the
+The hold loop crosses 0 dB at 139 MHz with 83.6 degrees of phase margin. The bend near 250 to 300 MHz is the
 gain-boost doublet, and the folding-node pole sits near 2.4 GHz.
 
 ![Hold-loop gain, loop bench](hold_loop_bode.png)
@@ -117,17 +154,16 @@ which with the half-step element on is exact zero trim.
 
 ![Calibration trace, cal bench](cal_trace.png)
 
-The record bench in that run held its 64 samples within 0.066 mV rms of an ideal sample-and-hold, with an
-SFDR of 91.7 dB. Both are better than the CI figures at tt_27C_1v80 in the table above, which came from the
-design before the auxiliary amplifiers' compensation was raised.
+The record bench in that run gave the same figures as in the CI run at this corner: 0.081 mV rms against an
+ideal sample-and-hold and 88.6 dB of SFDR.
 
 ![Spectrum of the 64 held samples, record bench](record_spectrum.png)
 
 ## Area
 
 Only the OTA core is drawn so far: 25.07 by 42.62 um, 1,068 um2 (ota_core.area_um2 of `signoff run
-signoff/ota_core.toml` in the same CI run), with 246 fF of extracted wiring capacitance. The rest is an estimate.
-Counted from the netlists by `scripts/area.py`, the channel holds 882 transistors with 1,605 um2 of gate area and
-6,100 um2 of MIM capacitance. The plan's estimate with wiring is about 0.018 mm2.
+signoff/ota_core.toml` in the CI run of 292f019), with 246 fF of extracted wiring capacitance. The rest is an estimate.
+Counted from the netlists by `scripts/area.py`, the channel holds 887 transistors with 1,620 um2 of gate area and
+6,211 um2 of MIM capacitance. The plan's estimate with wiring is about 0.018 mm2.
 
 ![The drawn OTA core](ota_core_layout.png)

@@ -43,7 +43,7 @@ extracted netlist:
 
 The time constant comes from the settle deck rather than the loop deck because it costs about 1.5 minutes of CPU
 against 5 to 6, and a fit of the settling tail is what the model's exponential stands for. The loop deck's
-crossover gives much the same figure: 139 MHz at tt in the CI run of commit 6f2bbf6 is 1.15 ns, against 1.08 ns
+crossover gives much the same figure: 139 MHz at tt in the CI run of commit 292f019 is 1.15 ns, against 1.08 ns
 from the settle fit. Note that with 47 ns of hold and a time constant near 1.1 ns the settling term is below 1e-18 of x, so tau only matters for a hold
 that is much shorter. At nominal the circuit is symmetric and the OTA offset at zero trim is a few nV.
 
@@ -61,38 +61,38 @@ machine, most of it the transistor record.
 
 ## Figures
 
-These come from `signoff sim signoff/kethold.toml model --corner CORNER -j 1` at each corner on the branch that
-added the bench (OTA core extracted, every other block its schematic). agree_rms_mv compares the model with the
-transistors, and the SNDR, SFDR and ENOB are the model's.
+These come from the model bench in the CI run of commit 292f019 (`signoff run signoff/kethold.toml`, OTA core
+extracted, every other block its schematic). agree_rms_mv compares the model with the transistors, and the SNDR,
+SFDR and ENOB are the model's.
 
 | Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
 |---|---|---|---|---|
-| agree_rms_mv (model against extracted-core record, at most 1) | 0.179 | 0.222 | 0.195 | mV |
-| sndr_db (model, 4096 points, at least 60, stretch) | 62.96 | 64.49 | 61.19 | dB |
-| sfdr_db (model) | 87.3 | 88.8 | 85.5 | dB |
-| enob (model) | 10.17 | 10.42 | 9.87 | bit |
-| gain_db | 90.70 | 87.91 | 89.03 | dB |
+| agree_rms_mv (model against extracted-core record, at most 1) | 0.178 | 0.224 | 0.211 | mV |
+| sndr_db (model, 4096 points, at least 60, stretch) | 63.16 | 64.58 | 61.44 | dB |
+| sfdr_db (model) | 87.6 | 89.0 | 85.9 | dB |
+| enob (model) | 10.20 | 10.44 | 9.91 | bit |
+| gain_db | 90.14 | 88.46 | 88.19 | dB |
 | beta | 0.9106 | 0.9109 | 0.9102 | |
-| tau_ns | 1.083 | 1.095 | 1.079 | ns |
+| tau_ns | 1.077 | 1.077 | 1.066 | ns |
 | hold_ns | 47.24 | 45.93 | 47.78 | ns |
-| trim_step_mv | 0.645 | 0.547 | 0.765 | mV |
+| trim_step_mv | 0.645 | 0.550 | 0.763 | mV |
 | trim_polarity | 1 | 1 | 1 | |
-| offset_mv | 5.0e-6 | -9.0e-6 | -2.3e-6 | mV |
-| a3 | 1.26e-4 | 4.2e-5 | -5.8e-5 | V/V^3 |
-| noise_uv (estimate from .noise) | 304.2 | 255.1 | 373.0 | uV |
+| offset_mv | -4.4e-6 | -1.4e-5 | 2.2e-5 | mV |
+| a3 | -8.6e-5 | 3.4e-5 | 2.7e-4 | V/V^3 |
+| noise_uv (estimate from .noise) | 297.1 | 252.3 | 361.9 | uV |
 | sample_delay_ns (sampler bench) | 0.122 | 0.201 | 0.078 | ns |
 | sampling instant fitted to the record, for comparison | 0.135 | 0.218 | 0.091 | ns |
 | search code after start-up | 31 | 31 | 31 | |
-| CPU of the whole bench | 13.4 | 12.3 | 11.2 | min |
+| CPU of the whole bench | 12.5 | 11.6 | 11.9 | min |
 
 The SNDR is set almost entirely by the noise term, since a3 puts the third harmonic near -100 dBc. At ff the
-noise estimate (373 uV) leaves 61.2 dB, close to the 60 dB of the stretch row.
+noise estimate (362 uV) leaves 61.4 dB, close to the 60 dB of the stretch row.
 
 ## Running it
 
 `make model-sndr` runs the bench at tt_27C_1v80, prints the SNDR, SFDR and ENOB of the model's 4096-point record
-and writes its spectrum to `build/model_spectrum.png`. Its run repeated every tt figure above exactly (fixed
-seeds), in 16.1 CPU minutes. The model's own testbench can also be run by hand:
+and writes its spectrum to `build/model_spectrum.png`. Its run on the branch that added the bench, before
+the later bias change, took 16.1 CPU minutes. The model's own testbench can also be run by hand:
 
     iverilog -g2012 -o build/record_tb.vvp model/record_tb.sv model/kethold_channel.sv rtl/cal_sar.sv
     vvp -n build/record_tb.vvp +gain_db=90.7 +beta=0.91 +tau_ns=1.08 +hold_ns=47.2 +trim_step_mv=0.645 \

@@ -19,6 +19,13 @@ each, and the typ run 14 minutes. The calibration bench runs 7.1 us instead of 9
 the run, and the whole is still over the 30 minutes that CI aims at. We have not yet measured how much of each
 run's time the extracted core's wiring capacitors add.
 
+The run after the calibration bench's step ceiling went to 1 ns, with the en synchronizer and before the model
+bench, took 2,854 s. The next, with the model bench at the three corners and the new bias levels (commit
+292f019), took 2,858 s (47.6 minutes), of which `signoff run signoff/kethold.toml` was 2,802 s. The three model
+runs took 11.6 to 12.5 minutes of CPU each, and ran beside the calibration runs without lengthening the whole.
+CI is still over the 30 minutes that it aims at. Most of what is left is the 27 calibration runs and the 7
+record runs, whose length is set by the search (53 cycles from en) and the 64-sample record.
+
 ## Step ceiling of the calibration bench
 
 The calibration bench ran with a 0.2 ns ceiling on the time step, which the record bench needs for its spectrum
