@@ -27,3 +27,9 @@ With both capacitors, `signoff sim signoff/kethold.toml boost_loop loop` at the 
 boost_pm 66.6, 68.6 and 65.3 degrees (tt_27C_1v80, ss_m20C_1v62, ff_85C_1v98), hold_pm 83.1 to 84.0 degrees and
 boost_window 1.66 to 1.85, and settle at ss_m20C_1v62 read 0.0018 mV. These are extracted-core runs. The whole
 crossings table in doc/crossings.md has not been rerun with the new capacitors.
+
+The later change to aux_p for the OTA's headroom at 85 C and 1.62 V (a cascode gate of its own and a mirror
+twice as wide, doc/notes/ota-hot-low-supply.md) lowered the pole at the mirror gates and took 3 to 5 degrees
+off these margins. In the CI run of commit 292f019 boost_pm reads 63.2, 65.6 and 62.0 degrees at the three
+corners, and boost_loop alone gave 62.5 degrees at ff_m20C_1v98 and 61.3 degrees at ss_m20C_1v62 with the
+passives low, both from extracted-core runs.
