@@ -4,34 +4,29 @@
 
 Each block's shortest bench at the crossings of supply, temperature, process and passives that the three sign-off corners leave out, without mismatch. Benches that hold the OTA core simulate its extracted netlist, and every other block is its schematic with junction areas and estimated wire loads. The rows and limits are those of the channel's configuration.
 
-The table comes from `signoff sim crossings/kethold.toml sampler ota_gain boost_loop cm_loop loop settle trim_step trim_dac comparator cosim_smoke startup --corner ss_m20C_1v98,ff_85C_1v62,ss_85C_1v62,ff_m20C_1v98,ff_85C_1v98_rchigh,ss_m20C_1v62_rclow --samples 0 -j 8 --out build/signoff/crossings`, run on 2026-12-24.
+The table comes from `signoff sim crossings/kethold.toml sampler ota_gain boost_loop cm_loop loop settle trim_step trim_dac comparator cosim_smoke startup --corner ss_m20C_1v98,ff_85C_1v62,ss_85C_1v62,ff_m20C_1v98,ff_85C_1v98_rchigh,ss_m20C_1v62_rclow --samples 0 -j 3 --out build/signoff/crossings`, run on 2026-12-24.
 
 | Bench | Figure | Unit | Limit | ss_m20C_1v98 | ff_85C_1v62 | ss_85C_1v62 | ff_m20C_1v98 | ff_85C_1v98_rchigh | ss_m20C_1v62_rclow |
 |---|---|---|---|---|---|---|---|---|---|
 | sampler | switch_ron | ohm | at most 100 | 43.863 | 72.26 | 81.327 | 27.77 | 50.95 | 69.77 |
-| ota_gain | ota_gain | dB | at least 80 | 95.156 | **75.704 missed** | **73.055 missed** | 91.887 | 89.029 | 87.915 |
-| boost_loop | boost_pm | deg | at least 60 | 62.078 | 64.52 | 65.811 | **59.584 missed** | 66.337 | **59.235 missed** |
-| cm_loop | cm_pm | deg | at least 60 | 88.312 | 88.783 | 88.809 | 88.676 | 88.614 | 88.576 |
-| cm_loop | output_cm | mV | at most 25 | 4.354 | 2.711 | 4.9814 | 9.0932 | 8.4926 | 3.5842 |
-| cm_loop | vocm_level | mV | at most 25 | 0.4391 | 0.1165 | 0.4127 | 0.379 | 0.0796 | 0.9581 |
-| cm_loop | ota_headroom | mV | at least 50 | 58.201 | **22.276 missed** | **-35.31 missed** | 55.888 | 74.078 | 51.074 |
-| loop | hold_pm | deg | at least 60 | 84.532 | 83.231 | 85.197 | 82.494 | 84.48 | 83.247 |
-| loop | boost_window |  | at least 1 | 1.9397 | 2.059 | 2.1288 | 1.9606 | 2.044 | 1.9455 |
-| settle | settle | mV | at most 0.6 | 0.0019 | 0.0008 | 0.0001 | 0.0014 | 0.0008 | 0.0014 |
-| trim_step | trim_step | mV | at most 0.8 | 0.57666 | 0.73321 | 0.72103 | 0.58291 | 0.76469 | 0.54748 |
+| ota_gain | ota_gain | dB | at least 80 | 95.211 | 80.216 | 80.227 | 90.891 | 88.186 | 88.461 |
+| boost_loop | boost_pm | deg | at least 60 | 64.153 | 63.654 | 65.231 | 62.507 | 66.192 | 61.343 |
+| cm_loop | cm_pm | deg | at least 60 | 88.299 | 88.411 | 88.768 | 88.356 | 88.259 | 88.577 |
+| cm_loop | output_cm | mV | at most 25 | 4.8932 | 2.1044 | 4.5035 | 9.0663 | 8.1282 | 3.0246 |
+| cm_loop | vocm_level | mV | at most 25 | 0.4391 | 0.1151 | 0.4158 | 0.3938 | 0.0799 | 0.9644 |
+| cm_loop | ota_headroom | mV | at least 50 | 64.378 | 66.49 | 65.726 | 58.656 | 78.263 | 50.627 |
+| loop | hold_pm | deg | at least 60 | 83.93 | 82.916 | 84.756 | 82.021 | 84.149 | 82.578 |
+| loop | boost_window |  | at least 1 | 1.7072 | 1.7691 | 1.8615 | 1.6875 | 1.7493 | 1.7171 |
+| settle | settle | mV | at most 0.6 | 0.0015 | 0.0002 | 0.0003 | 0.0015 | 0.001 | 0.0015 |
+| trim_step | trim_step | mV | at most 0.8 | 0.57895 | 0.73122 | 0.72336 | 0.58206 | 0.76279 | 0.54975 |
 | trim_step | trim_polarity |  | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | trim_dac | trim_step_error (nominal) | step | at most 0.15 | 0.00030549 | 0.00044466 | 0.00049083 | 0.00033964 | 0.00031039 | 0.00049215 |
 | trim_dac | half_step | step | at least 0.4 and at most 0.6 | 0.50013 | 0.50017 | 0.50019 | 0.50012 | 0.50013 | 0.5002 |
 | comparator | comparator_resolves |  | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | cosim_smoke | cosim_search_low |  | at least 63 | 63 | 63 | 63 | 63 | 63 | 63 |
 | cosim_smoke | cosim_search_high |  | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| startup | startup | us | at most 2 | 1.0991 | 1.0991 | 1.0991 | 1.1991 | 0.9991 | 1.2991 |
+| startup | startup | us | at most 2 | 1.0991 | 1.1991 | 1.0991 | 1.1991 | 0.9991 | 1.2991 |
 
 ## Failures
 
-- row ota_gain at ff_85C_1v62: 75.704 dB, at least 80
-- row ota_gain at ss_85C_1v62: 73.055 dB, at least 80
-- row boost_pm at ff_m20C_1v98: 59.584 deg, at least 60
-- row boost_pm at ss_m20C_1v62_rclow: 59.235 deg, at least 60
-- row ota_headroom at ff_85C_1v62: 22.276 mV, at least 50
-- row ota_headroom at ss_85C_1v62: -35.31 mV, at least 50
+None.

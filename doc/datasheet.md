@@ -124,13 +124,12 @@ record (doc/notes/model-sample-instant.md).
 
 The sign-off corners pair the slow devices with 1.62 V and -20 C and the fast ones with 1.98 V and 85 C.
 `make crossings` runs each block's shortest bench at the other pairings of supply, temperature, process and
-passives, and `doc/crossings.md` holds its table. At 85 C and 1.62 V the OTA's gain over the swing falls to
-73.1 dB (slow devices) and 75.7 dB (fast devices), with the aux_p output cascode out of saturation, which the CI
-run above also shows. These two cases are open items of the channel's configuration. The gain-boost loop margin
-fell to 59.6 degrees at ff_m20C_1v98 and 59.2 degrees at ss_m20C_1v62 with the passives low. With 15 fF
-on aux_p and 60 fF on aux_n it reads 63.5 and 63.2 degrees there, from `signoff sim` of boost_loop alone with the
-extracted core (doc/notes/boost-margin-crossings.md). The whole crossings table has not been rerun since.
-Every other figure held its row at every crossing.
+passives, and `doc/crossings.md` holds its table, from a run on commit 292f019 with the extracted OTA core.
+Every row held at every crossing. The closest are the OTA's gain at 85 C and 1.62 V (80.2 dB on slow and on fast
+devices, against 80 dB), its headroom at ss_m20C_1v62 with the passives low (50.6 mV against 50 mV) and the
+gain-boost margin there (61.3 degrees against 60). The gain and headroom at 85 C and 1.62 V were missed before
+aux_p got a cascode gate of its own and the bias block new cascode levels (doc/notes/ota-hot-low-supply.md).
+They are also rows of the channel's configuration, so CI holds them on every run.
 
 ## Waveforms
 
