@@ -120,8 +120,7 @@ def parameters(decks):
     found["offset_mv"] = trim["offset_mv"]
 
     _, folder = decks.run("noise", "benches/noise.sp", [])
-    total, _ = noise.combine([noise.read_noise(folder / name) for name in ("noise_sample.txt", "noise_hold.txt")])
-    found["noise_uv"] = total * 1e6
+    found["noise_uv"] = noise.estimate(folder)["noise_uv"]
 
     found["seed"] = 1
     return found
