@@ -1,8 +1,10 @@
 # Hold noise above the stretch limit
 
 All figures in this note are estimates from .noise on the schematic, with junction areas and estimated wire
-loads, from `signoff sim signoff/kethold.toml noise --corner CORNER` unless a line says otherwise. The stretch
-limit is 200 uV rms of differential output noise, and the plan aims at 160 uV.
+loads, from `signoff sim signoff/kethold.toml noise --corner CORNER` unless a line says otherwise. They come from
+the bench as it was before it took the channel's sampler, CMFB and wire loads, when its sampled part was the
+voltage across Cs with both switches closed. The note Noise bench gives the figures of the present bench. The
+stretch limit is 200 uV rms of differential output noise, and the plan aims at 160 uV.
 
 ## The operating point of the noise bench
 
@@ -14,10 +16,11 @@ same 200.2 uV, with the outputs at 0.28 V instead of vdd/2 and the aux_p output 
 reached the output (5 % at tt).
 
 The summing nodes now go through noiseless 1 Tohm resistors to bench sources at vcmi, moved by a differential
-servo on the outputs that is rolled off below 1 mHz. The .op converges by gmin stepping at every corner, with
-no transient fallback. The bench prints its DC levels, which agree with those of the clocked transient in
-cm_loop (schematic, the output common mode averaged over five cycles, the rest over the last 30 ns of hold)
-except for the summing nodes:
+servo on the outputs that is rolled off below 1 mHz. A common-mode servo to vcmi was added to it later, when the
+bench took the channel's open bottom-plate switch, whose leakage pulled the summing nodes down. The .op
+converges by gmin stepping at every corner, with no transient fallback. The bench prints its DC levels, which
+agree with those of the clocked transient in cm_loop (schematic, the output common mode averaged over five
+cycles, the rest over the last 30 ns of hold) except for the summing nodes:
 
 | Node | tt noise .op | tt cm_loop | ss noise .op | ss cm_loop | ff noise .op | ff cm_loop |
 |---|---|---|---|---|---|---|
