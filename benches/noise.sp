@@ -36,12 +36,24 @@ XCs3p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs4p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs5p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs6p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs7p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs8p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs9p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs10p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs11p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs12p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs1n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs2n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs3n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs4n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs5n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs6n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs7n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs8n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs9n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs10n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs11n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCs12n sumn cinn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * flip switches closed
 Vgflipp gflipp outp {vdd}
@@ -91,8 +103,8 @@ Xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * wire loads of the sampler, CMFB and channel
-Cwcinp cinp 0 22f
-Cwcinn cinn 0 22f
+Cwcinp cinp 0 43f
+Cwcinn cinn 0 43f
 Cwsump sump 0 7f $ 3 fF in the sampler, 4 fF on to the OTA input
 Cwsumn sumn 0 7f
 Cwoutp outp 0 15f
@@ -147,12 +159,24 @@ XCss3p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss4p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss5p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss6p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss7p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss8p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss9p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss10p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss11p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss12p ssump scsp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss1n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss2n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss3n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss4n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss5n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCss6n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss7n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss8n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss9n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss10n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss11n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCss12n ssumn scsn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 Vcsp scsp scinp 0
 Vcsn scsn scinn 0
 
@@ -204,8 +228,8 @@ Xsloadp soutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Xsloadn soutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * wire loads of the sampler, CMFB and channel
-Cwscinp scinp 0 22f
-Cwscinn scinn 0 22f
+Cwscinp scinp 0 43f
+Cwscinn scinn 0 43f
 Cwssump ssump 0 7f $ as Cwsump
 Cwssumn ssumn 0 7f
 Cwsoutp soutp 0 15f
