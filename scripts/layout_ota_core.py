@@ -33,6 +33,7 @@ WELL_OVER = 180       # nwell over its tap ring
 IMPLANT_OVER = 125
 ROW_GAP = 300
 WELL_GAP = 1270
+WELL_TAP = 400        # n-well to the p+ ring
 
 
 class Drawing:
@@ -93,11 +94,12 @@ class Island:
 class Row:
     """Islands side by side that share gate buses, dummy pads and met2 tracks."""
 
-    def __init__(self, drawing, islands, pmos, buses, pad_side):
+    def __init__(self, drawing, islands, pmos, buses, pad_side, tracks):
         self.d, self.islands, self.pmos = drawing, islands, pmos
         drawing.rows.append(self)
         self.buses = buses          # gate net: "top" or "bottom"
         self.pad_side = pad_side    # side of the dummies' gate ties
+        self.tracks = tracks        # stripe net: y centre of its met2 track
         self.y, self.width = islands[0].y, islands[0].width
         self.bus_metal = {}         # gate net: (left, centre y, right) of its met2
         self.left = min(island.x for island in islands)
@@ -184,16 +186,21 @@ class Row:
         d.box("met2", m1_left, middle - 155, m1_right, middle + 155)
         self.bus_metal[net] = (m1_left, middle, m1_right)
 
-    def connect(self, tracks):
-        """Each stripe to the met2 track of its net: tracks is {net: y centre}."""
+    def connect(self, reach):
+        """Each stripe to the track of its net. A track runs from its first via to its last and on to the xs
+        that reach gives for its net (a riser or the ring)."""
         d = self.d
+        ends = {net: [x + side * 200 for x in reach.get(net, []) for side in (-1, 1)] for net in self.tracks}
         for island in self.islands:
             for x, net in zip(island.stripe_x, island.stripes):
-                y = tracks[net]
+                y = self.tracks[net]
                 top = max(y + 160, self.y + self.width // 2)
                 bottom = min(y - 160, self.y + self.width // 2)
                 d.box("met1", x - M1_STRIPE // 2, bottom, x + M1_STRIPE // 2, top)
                 d.square("via", x, y, 150)
+                ends[net] += [x - 160, x + 160]
+        for net, y in self.tracks.items():
+            track(d, y, min(ends[net]), max(ends[net]))
 
 
 def track(d, y, x1, x2):
@@ -269,156 +276,125 @@ def centred(islands, gap=270):
     return placed
 
 
+def interleaved(sides, count, supply, gate, y, width, length):
+    """count fingers whose drains alternate over sides, from a supply stripe at the left, so the first side has one
+    finger more. A dummy island closes the right end, where a drain ends the row."""
+    stripes, gates = fingers([supply] + interdigitated(alternate(sides, count // 2 + 1), supply), gate, dummy_left=supply)
+    return centred([Island(0, y, width, length, stripes, gates), dummy(0, y, width, length, supply)])
+
+
+def enclose(d, rows, wells=None):
+    """A tap ring around rows, n+ in an n-well when wells is given, else p+. Returns its left and right centre lines."""
+    x1 = min(row.left for row in rows) - RING_GAP - RING
+    x2 = max(row.right for row in rows) + RING_GAP + RING
+    # The ring keeps RING_GAP to the buses and 200 to the straps of tracks outside the rows.
+    y1 = min([rows[0].y - BUS_OUT - RING_GAP] + [y - 360 for y in rows[0].tracks.values()]) - RING
+    y2 = max([rows[-1].y + rows[-1].width + BUS_OUT + RING_GAP] + [y + 360 for y in rows[-1].tracks.values()]) + RING
+    if wells is not None:
+        wells.append((x1 - WELL_OVER, y1 - WELL_OVER, x2 + WELL_OVER, y2 + WELL_OVER))
+    return ring(d, x1, y1, x2, y2, ntap=wells is not None)
+
+
 def draw(name):
     d = Drawing(name)
-    wells, labels = [], []
+    margin = BUS_OUT + RING_GAP + RING      # diffusion edge to the outer edge of its ring
+    unit_w, unit_l = 3000, 500
 
-    # NMOS: sinks in two rows, cascodes above, all in one p+ ring
-    ring_y = 0
-    y_a = ring_y + RING + RING_GAP + BUS_OUT
-    sink_w, sink_l = 1000, 500
-    # Row a holds 13 foldp and 12 foldn fingers, row b the reverse, so both sides share one centroid.
-    # Each row reaches its own three tracks between them, and the met1 from the two rows stays 200 apart.
-    y_b = y_a + sink_w + 2 * 400 + 4 * TRACK_PITCH + 2 * 160 + 200
-    rows = []
-    for y, drains in ((y_a, alternate(["foldp", "foldn"], 13)), (y_b, alternate(["foldn", "foldp"], 13))):
-        stripes, gates = fingers(["vss"] + interdigitated(drains, "vss"), "vbn", dummy_left="vss")
-        rows.append(centred([Island(0, y, sink_w, sink_l, stripes, gates), dummy(0, y, sink_w, sink_l, "vss")]))
-    sink_a = Row(d, rows[0], False, {"vbn": "bottom"}, "top")
-    sink_b = Row(d, rows[1], False, {"vbn": "top"}, "bottom")
-    low = y_a + sink_w + 400
-    high = y_b - 400
-    tracks_a = {"foldp": low, "vss": low + TRACK_PITCH, "foldn": low + 2 * TRACK_PITCH}
-    tracks_b = {"foldp": high, "vss": high - TRACK_PITCH, "foldn": high - 2 * TRACK_PITCH}
-
-    y_c = y_b + sink_w + BUS_OUT + ROW_GAP + BUS_OUT
-    cas_w, cas_l = 3750, 300
-    stripes, gates = fingers(["outp", "foldp", "outp", "foldp", "outp"], "ncasp", dummy_left="outp", dummy_right="outp")
-    left = Island(0, y_c, cas_w, cas_l, stripes, gates)
-    left = Island(-left.right - 600, y_c, cas_w, cas_l, stripes, gates)
-    right = left.mirrored({"ncasp": "ncasn", "outp": "outn", "foldp": "foldn"})
-    ncas = Row(d, [left, right], False, {"ncasp": "top", "ncasn": "top"}, "bottom")
-    ncas_tracks = {"foldp": y_c + 1000, "outp": y_c + cas_w - 1000, "foldn": y_c + 1000, "outn": y_c + cas_w - 1000}
-
-    nmos_rows = [sink_a, sink_b, ncas]
-    half_width = max(max(-row.left, row.right) for row in nmos_rows) + RING_GAP + RING
-    ring_top = y_c + cas_w + BUS_OUT + ROW_GAP + RING
-    p_ring = ring(d, -half_width, ring_y, half_width, ring_top, ntap=False)
-    for row in nmos_rows:
-        row.draw()
-    sink_a.connect(tracks_a)
-    sink_b.connect(tracks_b)
-    ncas.connect(ncas_tracks)
-    for tracks in (tracks_a, tracks_b):
-        track(d, tracks["vss"], p_ring[0] - 160, p_ring[1] + 160)
-        ring_vias(d, p_ring, tracks["vss"])
-        for net in ("foldp", "foldn"):
-            track(d, tracks[net], sink_a.left - 160, sink_a.right + 160)
-    for net, island in (("foldp", left), ("outp", left), ("foldn", right), ("outn", right)):
-        track(d, ncas_tracks[net], island.x - 160, island.right + 160)
-    labels.append(("met1", "vss", p_ring[0], (ring_y + ring_top) // 2))
-
-    # PMOS cascodes, each in its own well on its source
-    well_y = ring_top + 400
-    y_d = well_y + WELL_OVER + RING + RING_GAP + BUS_OUT
-    pcas_w, pcas_l = 5000, 180
-    stripes, gates = fingers(["srcp", "outp"] * 3 + ["srcp"], "pcasp", dummy_left="srcp", dummy_right="srcp")
-    inset = WELL_OVER + RING + RING_GAP
-    span = Island(0, y_d, pcas_w, pcas_l, stripes, gates).right
-    pleft = Island(-WELL_GAP // 2 - inset - span, y_d, pcas_w, pcas_l, stripes, gates)
-    pright = pleft.mirrored({"pcasp": "pcasn", "srcp": "srcn", "outp": "outn"})
-    pcas_tracks = {"srcp": y_d + 1500, "outp": y_d + pcas_w - 1500, "srcn": y_d + 1500, "outn": y_d + pcas_w - 1500}
-    pcas_rows = []
-    well_top = y_d + pcas_w + BUS_OUT + RING_GAP + RING + WELL_OVER
-    for island, gate, source in ((pleft, "pcasp", "srcp"), (pright, "pcasn", "srcn")):
-        row = Row(d, [island], True, {gate: "bottom"}, "top")
-        x1, x2 = island.x - inset, island.right + inset
-        wells.append((x1, well_y, x2, well_top))
-        tie = ring(d, x1 + WELL_OVER, well_y + WELL_OVER, x2 - WELL_OVER, well_top - WELL_OVER, ntap=True)
-        row.draw()
-        row.connect(pcas_tracks)
-        track(d, pcas_tracks[source], tie[0] - 160, tie[1] + 160)
-        ring_vias(d, tie, pcas_tracks[source])
-        drain = "outp" if source == "srcp" else "outn"
-        track(d, pcas_tracks[drain], island.x - 160, island.right + 160)
-        pcas_rows.append(row)
+    # tail at the bottom, in a well of its own on vdd
+    y = WELL_OVER + margin
+    stripes, gates = fingers(["vdd", "tail"] * 22 + ["vdd"], "vbp", dummy_left="vdd", dummy_right="vdd")
+    tail = Row(d, centred([Island(0, y, unit_w, unit_l, stripes, gates)]), True, {"vbp": "bottom"}, "top",
+               {"vdd": y + 800, "tail": y + 2200})
 
     # input pair, ABBA in pairs of fingers, in its own well on tail
-    well2_y = well_top + WELL_GAP
-    y_e = well2_y + WELL_OVER + RING + RING_GAP + BUS_OUT
-    pair_w, pair_l = 5000, 180
-    order = "ABBA" * 4
-    drains = {"A": "foldp", "B": "foldn"}
+    y += unit_w + 2 * (margin + WELL_OVER) + WELL_GAP
+    pair_w, pair_l = 5000, 250
+    drains, inputs = {"A": "foldp", "B": "foldn"}, {"A": "inp", "B": "inn"}
     stripes, gates = ["tail"], []
-    for unit in order:
+    for unit in "ABBA" * 9:
         stripes += [drains[unit], "tail"]
-        gates += [{"A": "inp", "B": "inn"}[unit]] * 2
+        gates += [inputs[unit]] * 2
     stripes, gates = ["tail"] + stripes + ["tail"], ["tail"] + gates + ["tail"]
-    pair_island = centred([Island(0, y_e, pair_w, pair_l, stripes, gates)])[0]
     # The dummies' pads sit at the bottom, where the inn bus starts two fingers in.
-    pair = Row(d, [pair_island], True, {"inp": "top", "inn": "bottom"}, "bottom")
-    pair_tracks = {"tail": y_e + 1500, "foldp": y_e + 2500, "foldn": y_e + 3500}
-    x1, x2 = pair_island.x - inset, pair_island.right + inset
-    well2_top = y_e + pair_w + BUS_OUT + RING_GAP + RING + WELL_OVER
-    wells.append((x1, well2_y, x2, well2_top))
-    tail_ring = ring(d, x1 + WELL_OVER, well2_y + WELL_OVER, x2 - WELL_OVER, well2_top - WELL_OVER, ntap=True)
-    pair.draw()
-    pair.connect(pair_tracks)
-    track(d, pair_tracks["tail"], tail_ring[0] - 160, tail_ring[1] + 160)
-    ring_vias(d, tail_ring, pair_tracks["tail"])
-    for net in ("foldp", "foldn"):
-        track(d, pair_tracks[net], pair.left - 160, pair.right + 160)
+    pair = Row(d, centred([Island(0, y, pair_w, pair_l, stripes, gates)]), True, {"inp": "top", "inn": "bottom"}, "bottom",
+               {"foldp": y + 1000, "tail": y + 2500, "foldn": y + 4000})
 
-    # output sources and tail in one well on vdd
-    well3_y = well2_top + WELL_GAP
-    y_f = well3_y + WELL_OVER + RING + RING_GAP + BUS_OUT
-    unit_w, unit_l = 3000, 500
-    stripes = interdigitated(alternate(["srcp", "srcn"], 14), "vdd")
-    gates = ["ctrl"] * (len(stripes) - 1)
-    sources = centred([dummy(0, y_f, unit_w, unit_l, "vdd"), Island(0, y_f, unit_w, unit_l, stripes, gates),
-                       dummy(0, y_f, unit_w, unit_l, "vdd")])
-    source_row = Row(d, sources, True, {"ctrl": "bottom"}, "top")
-    source_tracks = {"vdd": y_f + 700, "srcp": y_f + 1500, "srcn": y_f + 2300}
-    y_g = y_f + unit_w + BUS_OUT + ROW_GAP + BUS_OUT
-    stripes, gates = fingers(["vdd", "tail"] * 10 + ["vdd"], "vbp", dummy_left="vdd", dummy_right="vdd")
-    tail_island = centred([Island(0, y_g, unit_w, unit_l, stripes, gates)])[0]
-    tail_row = Row(d, [tail_island], True, {"vbp": "top"}, "bottom")
-    tail_tracks = {"vdd": y_g + 1000, "tail": y_g + 2000}
-    x1 = min(source_row.left, tail_row.left) - inset
-    x2 = max(source_row.right, tail_row.right) + inset
-    well3_top = y_g + unit_w + BUS_OUT + RING_GAP + RING + WELL_OVER
-    wells.append((x1, well3_y, x2, well3_top))
-    vdd_ring = ring(d, x1 + WELL_OVER, well3_y + WELL_OVER, x2 - WELL_OVER, well3_top - WELL_OVER, ntap=True)
-    for row, tracks in ((source_row, source_tracks), (tail_row, tail_tracks)):
-        row.draw()
-        row.connect(tracks)
-        track(d, tracks["vdd"], vdd_ring[0] - 160, vdd_ring[1] + 160)
-        ring_vias(d, vdd_ring, tracks["vdd"])
-        for net in tracks:
-            if net != "vdd":
-                track(d, tracks[net], row.left - 160, row.right + 160)
-    labels.append(("met1", "vdd", vdd_ring[0], (well3_y + well3_top) // 2))
+    # sinks in two rows with the NMOS cascodes above, in one p+ ring
+    sink_w, sink_l = 1000, 500
+    strap = 400 + 2 * TRACK_PITCH + 160     # diffusion to the end of a strap on the far track
+    y += pair_w + margin + WELL_OVER + WELL_TAP + RING + strap + 200
+    # Row a holds 27 foldp and 26 foldn fingers, row b the reverse, so both sides share one centroid.
+    # The rows face each other across their vbn buses and keep their tracks outside, so no foldp track runs
+    # beside a foldn track. In each row the nearer track is the side with more drain stripes, which gives each
+    # side one near and one far track.
+    y_b = y + sink_w + BUS_OUT + ROW_GAP + BUS_OUT
+    sinks = [Row(d, interleaved(sides, 53, "vss", "vbn", row_y, sink_w, sink_l), False, {"vbn": bus}, pad,
+                 {sides[0]: edge, "vss": edge + step, sides[1]: edge + 2 * step})
+             for row_y, sides, bus, pad, edge, step in ((y, ["foldp", "foldn"], "top", "bottom", y - 400, -TRACK_PITCH),
+                                                       (y_b, ["foldn", "foldp"], "bottom", "top", y_b + sink_w + 400, TRACK_PITCH))]
 
+    y = y_b + sink_w + max(strap + 200, BUS_OUT + ROW_GAP + BUS_OUT)
+    cas_w, cas_l = 4500, 300
+    stripes, gates = fingers(["outp", "foldp"] * 4 + ["outp"], "ncasp", dummy_left="outp", dummy_right="outp")
+    left = Island(0, y, cas_w, cas_l, stripes, gates)
+    left = Island(-left.right - 600, y, cas_w, cas_l, stripes, gates)
+    right = left.mirrored({"ncasp": "ncasn", "outp": "outn", "foldp": "foldn"})
+    ncas = Row(d, [left, right], False, {"ncasp": "top", "ncasn": "top"}, "bottom",
+               {"foldp": y + 800, "foldn": y + 800, "outp": y + cas_w - 800, "outn": y + cas_w - 800})
+
+    # PMOS cascodes, each in its own well on its source
+    y += cas_w + margin + WELL_TAP + WELL_OVER + margin
+    pcas_w, pcas_l = 6000, 180
+    stripes, gates = fingers(["srcp", "outp"] * 6 + ["srcp"], "pcasp", dummy_left="srcp", dummy_right="srcp")
+    span = Island(0, y, pcas_w, pcas_l, stripes, gates).right
+    left = Island(-WELL_GAP // 2 - WELL_OVER - RING - RING_GAP - span, y, pcas_w, pcas_l, stripes, gates)
+    right = left.mirrored({"pcasp": "pcasn", "srcp": "srcn", "outp": "outn"})
+    pcas = [Row(d, [island], True, {"pcas" + side: "bottom"}, "top", {"out" + side: y + 800, "src" + side: y + pcas_w - 800})
+            for island, side in ((left, "p"), (right, "n"))]
+
+    # output sources at the top, in two rows of 31 fingers in a well on vdd, sides swapped as in the sinks
+    y += pcas_w + 2 * (margin + WELL_OVER) + WELL_GAP
+    y_b = y + unit_w + BUS_OUT + ROW_GAP + BUS_OUT
+    sources = [Row(d, interleaved(sides, 31, "vdd", "ctrl", row_y, unit_w, unit_l), True, {"ctrl": bus}, pad,
+                   {"srcp": row_y + 700, "vdd": row_y + 1500, "srcn": row_y + 2300})
+               for row_y, sides, bus, pad in ((y, ["srcp", "srcn"], "bottom", "top"), (y_b, ["srcn", "srcp"], "top", "bottom"))]
+
+    # rings and wells
+    wells = []
+    blocks = [([*sinks, ncas], "vss", enclose(d, [*sinks, ncas]))]
+    for rows, net in (([tail], "vdd"), ([pair], "tail"), (pcas[:1], "srcp"), (pcas[1:], "srcn"), (sources, "vdd")):
+        blocks.append((rows, net, enclose(d, rows, wells)))
     for x1, y1, x2, y2 in wells:
         d.box("nwell", x1, y1, x2, y2)
 
     # met3 risers between the rows, mirrored about the centre line
-    trunk(d, 0, [tail_tracks["tail"], pair_tracks["tail"]])
+    # The vdd riser joins the two vdd wells over the left side of the p+ ring.
+    risers = {"tail": 0, "vdd": blocks[0][2][0]}
     for sign, side in ((-1, "p"), (1, "n")):
-        trunk(d, sign * 1900, [pair_tracks["fold" + side], ncas_tracks["fold" + side], tracks_a["fold" + side], tracks_b["fold" + side]], "fold" + side)
-        trunk(d, sign * 2600, [pcas_tracks["out" + side], ncas_tracks["out" + side]], "out" + side)
-        trunk(d, sign * 3300, [source_tracks["src" + side], pcas_tracks["src" + side]], "src" + side)
-    # both sink rows' vbn buses
-    left_bus = sink_a.bus_metal["vbn"]
-    trunk(d, left_bus[0] + 400, [left_bus[1], sink_b.bus_metal["vbn"][1]])
+        risers.update({"fold" + side: sign * 1900, "out" + side: sign * 2600, "src" + side: sign * 3300})
+    stops = {}
+    for rows, net, tie in blocks:
+        for row in rows:
+            row.draw()
+            reach = {other: [x] for other, x in risers.items()}
+            reach[net] = reach.get(net, []) + list(tie)
+            row.connect(reach)
+            if net in row.tracks:
+                ring_vias(d, tie, row.tracks[net])
+            for other, y in row.tracks.items():
+                stops.setdefault(other, []).append(y)
+    for net, x in risers.items():
+        trunk(d, x, stops[net], None if net in ("tail", "vdd") else net)
+    # gate buses of the two sink rows and of the two source rows
+    for rows, net in ((sinks, "vbn"), (sources, "ctrl")):
+        trunk(d, rows[0].bus_metal[net][0] + 400, [row.bus_metal[net][1] for row in rows])
 
-    # gate ports on their buses
-    for row, net in ((sink_a, "vbn"), (ncas, "ncasp"), (ncas, "ncasn"), (pcas_rows[0], "pcasp"), (pcas_rows[1], "pcasn"),
-                     (pair, "inp"), (pair, "inn"), (source_row, "ctrl"), (tail_row, "vbp")):
-        x1, y, x2 = row.bus_metal[net]
-        labels.append(("met2", net, (x1 + x2) // 2, y))
-    for metal, text, x, y in labels:
-        d.label(metal, text, x, y)
+    # ports: gates on their buses, supplies on their rings
+    for net in ("vbn", "ncasp", "ncasn", "pcasp", "pcasn", "inp", "inn", "ctrl", "vbp"):
+        x1, y, x2 = next(row.bus_metal[net] for row in d.rows if net in row.bus_metal)
+        d.label("met2", net, (x1 + x2) // 2, y)
+    for rows, net, tie in (blocks[0], blocks[-1]):
+        d.label("met1", net, tie[0], (rows[0].y + rows[-1].y + rows[-1].width) // 2)
     d.merge()
     return d
 
@@ -434,7 +410,7 @@ def picture(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(str(png), 520, 820)
+    view.save_image(str(png), 540, 600)
 
 
 def main():

@@ -32,8 +32,8 @@ def centroid(fingers, side):
 
 
 def test_finger_counts(fingers):
-    wanted = {"inp": 16, "inn": 16, "foldp": 25, "foldn": 25, "srcp": 13, "srcn": 13, "tail": 20,
-              "ncasp": 4, "ncasn": 4, "pcasp": 6, "pcasn": 6}
+    wanted = {"inp": 36, "inn": 36, "foldp": 53, "foldn": 53, "srcp": 31, "srcn": 31, "tail": 44,
+              "ncasp": 8, "ncasn": 8, "pcasp": 12, "pcasn": 12}
     assert {device: centroid(fingers, device)[0] for device in wanted} == wanted
     assert len(fingers) == sum(wanted.values())
 
@@ -45,8 +45,9 @@ def test_pair_is_common_centroid(fingers):
     assert xp == pytest.approx(0, abs=0.05)
 
 
-def test_sinks_share_a_centroid_across_rows(fingers):
-    assert centroid(fingers, "foldp")[1] == pytest.approx(centroid(fingers, "foldn")[1], abs=0.005)
+@pytest.mark.parametrize("sides", [("foldp", "foldn"), ("srcp", "srcn")])
+def test_mirrors_share_a_centroid_across_rows(fingers, sides):
+    assert centroid(fingers, sides[0])[1] == pytest.approx(centroid(fingers, sides[1])[1], abs=0.005)
 
 
 def test_cascodes_are_mirrored(fingers):
