@@ -111,16 +111,16 @@ Eprsrcp prsrcp 0 xota.srcp 0 1
 Eprsrcn prsrcn 0 xota.srcn 0 1
 Eprctrl prctrl 0 ctrl 0 1
 Xprtail prtail prvbp prvdd prvdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xprinp prfoldp prinp prtail prtail sky130_fd_pr__pfet_01v8 W=20 L=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xprinn prfoldn prinn prtail prtail sky130_fd_pr__pfet_01v8 W=20 L=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xprinp prfoldp prinp prtail prtail sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xprinn prfoldn prinn prtail prtail sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xprsinkp prfoldp prvbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xprsinkn prfoldn prvbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprncasp proutp prncasp prfoldp 0 sky130_fd_pr__nfet_01v8 W=15 L=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-Xprncasn proutn prncasn prfoldn 0 sky130_fd_pr__nfet_01v8 W=15 L=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-Xprpcasp proutp prpcasp prsrcp prsrcp sky130_fd_pr__pfet_01v8 W=30 L=0.18 ad=8.7 as=8.7 pd=60.58 ps=60.58
-Xprpcasn proutn prpcasn prsrcn prsrcn sky130_fd_pr__pfet_01v8 W=30 L=0.18 ad=8.7 as=8.7 pd=60.58 ps=60.58
-Xprsrcp prsrcp prctrl prvdd prvdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xprsrcn prsrcn prctrl prvdd prvdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xprncasp proutp prncasp prfoldp 0 sky130_fd_pr__nfet_01v8 W=36 L=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+Xprncasn proutn prncasn prfoldn 0 sky130_fd_pr__nfet_01v8 W=36 L=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+Xprpcasp proutp prpcasp prsrcp prsrcp sky130_fd_pr__pfet_01v8 W=100 L=0.18 ad=29 as=29 pd=200.58 ps=200.58
+Xprpcasn proutn prpcasn prsrcn prsrcn sky130_fd_pr__pfet_01v8 W=100 L=0.18 ad=29 as=29 pd=200.58 ps=200.58
+Xprsrcp prsrcp prctrl prvdd prvdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xprsrcn prsrcn prctrl prvdd prvdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 .control
 save vdd outp outn ctrl ctrlc vocm vbctrl inp inn vcmi foldp xota.ncasp xota.srcp xota.pcasp xota.xcore.tail xsp.xflip.g xsn.xflip.g xcmfb.topp Vinj#branch

@@ -14,8 +14,8 @@ XMsinka xa vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58
 XMsinkb xb vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMsinka
 
 * NMOS cascodes
-XMncasa ya vbnc xa vss sky130_fd_pr__nfet_01v8 W=1.72 L=0.3 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ density of the vfold replica cascode, so xa sits at vfold
-XMncasb out vbnc xb vss sky130_fd_pr__nfet_01v8 W=1.72 L=0.3 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ as XMncasa
+XMncasa ya vbnc xa vss sky130_fd_pr__nfet_01v8 W=3.44 L=0.3 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 $ twice the density of the vfold replica, so xa sits about 40 mV above vfold and the sinks keep 60 mV at ss
+XMncasb out vbnc xb vss sky130_fd_pr__nfet_01v8 W=3.44 L=0.3 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 $ as XMncasa
 
 * wide-swing PMOS mirror, cascodes in their own n-wells
 XMtopa za ya vdd vdd sky130_fd_pr__pfet_01v8 W=18.4 L=0.25 ad=5.336 as=5.336 pd=37.38 ps=37.38 $ short for a mirror pole above 1 GHz, wide for Vdsat 0.12 V at 85 C under an output near 1.2 V
@@ -28,7 +28,7 @@ XMpcasb out casgate zb zb sky130_fd_pr__pfet_01v8 W=10.4 L=0.18 ad=3.016 as=3.01
 * cascodes on vbpc the mirror and the cascode shared 70 mV of margin there, so the gate comes
 * from a diode that keeps zb about 0.1 V above the mirror's Vdsat at every corner.
 XMcasfeed casgate vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
-XMcasdiode casgate casgate vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sized so its Vsg exceeds the cascode's by 0.2 V at ss and 0.3 V at ff
+XMcasdiode casgate casgate vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized so its Vsg exceeds the cascode's by about 0.2 V at ss and 0.3 V at ff, leaving the mirror 60 mV at ss
 XCcasgate casgate vdd sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF to vdd holds the gate against the output swing through Cgd
 
 * compensation

@@ -10,33 +10,51 @@ XMtailrep tailrep vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 
 XMpairrep vbp vss tailrep tailrep sky130_fd_pr__pfet_01v8 W=8 L=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair density at 10 uA, gate on vss so it cannot latch with vcmi, sets the tail unit Vsd
 
 * sink reference, cascoded so the unit sits at vfold like the sinks
-XMvbnfeed vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, 10 uA from vbp
-XMncasrep vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ NMOS cascode density at 10 uA, so its source is vfold
-XMsinkrep vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, the sinks' unit at the sinks' Vds
+XMvbnfeed1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, four give 40 uA from vbp
+XMvbnfeed2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
+XMvbnfeed3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
+XMvbnfeed4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
+XMncasrep1 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ four units at the core cascodes' density, 40 uA, so a shift of vfold that calibration cannot remove falls by half
+XMncasrep2 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
+XMncasrep3 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
+XMncasrep4 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
+XMsinkrep1 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the sinks' unit at the sinks' Vds, four for the replica's 40 uA
+XMsinkrep2 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink replica unit
+XMsinkrep3 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink replica unit
+XMsinkrep4 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink replica unit
 
 * NMOS cascode bias
 * The diode is L = 1.0 so that vfold follows the sink Vdsat over process and temperature. At
 * L = 1.4 the sinks kept 113 mV at ss 85 C against 70 to 80 mV elsewhere, and the core NMOS
 * cascodes lacked that margin at the low end of the swing.
 XMvbncfeed vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 PMOS units, 15 uA from vbp
-XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, puts vfold 70 to 105 mV above the sink Vdsat
+XMvbnc1 vbnc vbnc vbncm1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode of four 0.42/1 units, two in series twice in parallel, same W/L at four times the area
+XMvbnc2 vbncm1 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
+XMvbnc3 vbnc vbnc vbncm2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
+XMvbnc4 vbncm2 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
 
 * PMOS cascode bias
 * Two diodes in parallel. An L = 0.5 diode alone leaves the output sources 61 mV at ss and
 * 131 mV at ff (85 C, 1.62 V), and the core PMOS cascodes lack the difference at the top of the
 * swing on fast devices. An L = 0.18 diode alone errs the other way.
-XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 NMOS units, 22 uA from vbn
-XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode, the cascode's own Vth
-XMvbpcl vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode beside it, so the output sources keep 57 to 76 mV over process
+XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=6.6 L=0.5 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ 6.6 NMOS units, 66 uA from vbn into four and four diode units, so vbpc sits about 30 mV nearer vdd than the single diodes put it
+XMvbpc1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit, the cascode's own Vth; four at half the old density raise vbpc about 35 mV for the cascodes at the top of the swing
+XMvbpc2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
+XMvbpc3 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
+XMvbpc4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
+XMvbpcl1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode unit beside them
+XMvbpcl2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode unit
+XMvbpcl3 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode unit
+XMvbpcl4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode unit
 
 * CMFB control level, cascoded so the unit sits at vsrc like the output sources
 XMctlfeed vbctrl vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
-XMpcasrep vbctrl vbpc vsrc vsrc sky130_fd_pr__pfet_01v8 W=2.3 L=0.18 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ PMOS cascode density at 10 uA, own n-well, so its source is vsrc
-XMsrcrep vsrc vbctrl vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, the output sources' unit at their Vsd
+XMpcasrep vbctrl vbpc vsrc vsrc sky130_fd_pr__pfet_01v8 W=3.2 L=0.18 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ density of the core PMOS cascodes at 10 uA, own n-well, so its source is vsrc
+XMsrcrep vsrc vbctrl vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ the output sources' unit at their Vsd
 
 * input common mode
 XMcmfeed vcmi vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, 10 uA from vbp
-XMcmres vcmi vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode, about 15 kohm for 0.15 V
+XMcmres vcmi vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode, about 10 kohm for 0.1 V, so the tail of the 0.25 um pair keeps 60 mV at ss
 
 * trim DAC reference sink
 XMtrim itrim vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA, Vdsat 0.2 V keeps it saturated above 0.35 V

@@ -344,8 +344,8 @@ def draw(name):
 
     # PMOS cascodes, each in its own well on its source
     y += cas_w + margin + WELL_TAP + WELL_OVER + margin
-    pcas_w, pcas_l = 6000, 180
-    stripes, gates = fingers(["srcp", "outp"] * 6 + ["srcp"], "pcasp", dummy_left="srcp", dummy_right="srcp")
+    pcas_w, pcas_l = 6250, 180
+    stripes, gates = fingers(["srcp", "outp"] * 8 + ["srcp"], "pcasp", dummy_left="srcp", dummy_right="srcp")
     span = Island(0, y, pcas_w, pcas_l, stripes, gates).right
     left = Island(-WELL_GAP // 2 - WELL_OVER - RING - RING_GAP - span, y, pcas_w, pcas_l, stripes, gates)
     right = left.mirrored({"pcasp": "pcasn", "srcp": "srcn", "outp": "outn"})
@@ -354,9 +354,10 @@ def draw(name):
 
     # output sources at the top, in two rows of 31 fingers in a well on vdd, sides swapped as in the sinks
     y += pcas_w + 2 * (margin + WELL_OVER) + WELL_GAP
-    y_b = y + unit_w + BUS_OUT + ROW_GAP + BUS_OUT
-    sources = [Row(d, interleaved(sides, 31, "vdd", "ctrl", row_y, unit_w, unit_l), True, {"ctrl": bus}, pad,
-                   {"srcp": row_y + 700, "vdd": row_y + 1500, "srcn": row_y + 2300})
+    src_w = 4500
+    y_b = y + src_w + BUS_OUT + ROW_GAP + BUS_OUT
+    sources = [Row(d, interleaved(sides, 31, "vdd", "ctrl", row_y, src_w, unit_l), True, {"ctrl": bus}, pad,
+                   {"srcp": row_y + 700, "vdd": row_y + 2250, "srcn": row_y + 3800})
                for row_y, sides, bus, pad in ((y, ["srcp", "srcn"], "bottom", "top"), (y_b, ["srcn", "srcp"], "top", "bottom"))]
 
     # rings and wells
