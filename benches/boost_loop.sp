@@ -31,7 +31,8 @@ Iinjs 0 pcasp dc 0 ac 0
 
 * differential and common-mode servos, rolled off below 1 mHz
 Eerr err 0 outp outn 1
-Rservo err sd 1
+Vtarget err errt dc 0
+Rservo errt sd 1
 Cservo sd 0 1000
 Einp inp vcmi sd 0 500
 Einn inn vcmi sd 0 -500
@@ -42,40 +43,73 @@ Ccm cmf 0 1000
 Ectrl ctrl vbctrl cmf 0 100
 
 .control
-save ncasp ncaspa pcasp pcaspa Vinjf#branch Vinjs#branch
-let pms = vector(2)
-let fcs = vector(2)
+save outp outn ncasp ncaspa pcasp pcaspa Vinjf#branch Vinjs#branch
+
+* each loop at the middle and at both ends of the swing
+* Only the p-side loops are opened, so vod = +0.6 V puts their PMOS cascode (aux_n loop) near the
+* top of the swing and vod = -0.6 V their NMOS cascode (aux_p loop) near the bottom.
+set auxes = ( aux_p aux_n )
+set gates = ( ncasp pcasp )
+let vods = vector(3)
+let vods[1] = 0.6
+let vods[2] = -0.6
+let pm_deg = 1e9
+let vod = 0
 let k = 0
-foreach probe f s
-  alter @Vinj{$probe}[acmag] = 1
-  ac dec 40 1e6 1e10
-  alter @Vinj{$probe}[acmag] = 0
-  alter @Iinj{$probe}[acmag] = 1
-  ac dec 40 1e6 1e10
-  alter @Iinj{$probe}[acmag] = 0
-  if k = 0
-    let tv = -ac1.v(ncaspa)/ac1.v(ncasp)
-    let ia = ac2.i(Vinjf)
-  else
-    let tv = -ac3.v(pcaspa)/ac3.v(pcasp)
-    let ia = ac4.i(Vinjs)
+let n = 0
+foreach swing mid pos neg
+  alter Vtarget dc = vods[k]
+  let vod = vods[k]
+  let n = 0
+  op
+  let vod_op = v(outp) - v(outn)
+  if abs(vod_op - vod) > 1e-3
+    echo stopped: the servo left the outputs at vod = $&vod_op V against $&vod V
+    quit
   end
-  let ti = ia/(1 - ia)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tmag = abs(t)
-  let tph = 180*cph(t)/pi
-  meas ac fc when tmag=1 fall=1
-  meas ac phc find tph at=fc
-  let pms[k] = 180 + phc
-  let fcs[k] = fc
+  foreach probe f s
+    let n = n + 1
+    set aux = $auxes[$&n]
+    set gate = $gates[$&n]
+
+    alter @Vinj{$probe}[acmag] = 1
+    ac dec 40 1e6 1e10
+    alter @Vinj{$probe}[acmag] = 0
+    let tv = -v({$gate}a)/v({$gate})
+    set voltplot = $curplot
+    alter @Iinj{$probe}[acmag] = 1
+    ac dec 40 1e6 1e10
+    alter @Iinj{$probe}[acmag] = 0
+    let ia = i(Vinj{$probe})
+    let ti = ia/(1 - ia)
+    let t = ({$voltplot}.tv*ti - 1)/({$voltplot}.tv + ti + 2)
+    let tmag = abs(t)
+    let tph = 180*cph(t)/pi
+
+    * A failed measure keeps its old value, so each starts from one it cannot return, and the
+    * deck stops without a margin if that value is still there.
+    let fc = 0
+    let phc = 1e9
+    meas ac fc when tmag=1 fall=1
+    if fc = 0
+      echo stopped: the $aux loop at vod = $&vod V has no unity-gain crossing below 10 GHz
+      quit
+    end
+    meas ac phc find tph at=fc
+    if phc = 1e9
+      echo stopped: no loop phase at the $aux crossover, vod = $&vod V
+      quit
+    end
+    let pm = 180 + phc
+    let fc_mhz = fc/1e6
+    echo pm_{$aux}_{$swing}_deg = $&pm
+    echo fc_{$aux}_{$swing}_mhz = $&fc_mhz
+    if pm < pm_deg
+      let pm_deg = pm
+    end
+  end
   let k = k + 1
 end
-let pm_aux_p_deg = pms[0]
-let pm_aux_n_deg = pms[1]
-let fc_aux_p_mhz = fcs[0]/1e6
-let fc_aux_n_mhz = fcs[1]/1e6
-print pm_aux_p_deg fc_aux_p_mhz pm_aux_n_deg fc_aux_n_mhz
-let pm_deg = vecmin(pms)
 print pm_deg
 .endc
 .end

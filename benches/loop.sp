@@ -84,6 +84,10 @@ Rgpcn gpcn pcasn 1t
 Ifoldp 0 foldp dc 0 ac 0
 Ifoldn 0 foldn dc 0 ac 0
 
+* PMOS cascode source pole, the same way with the test current into srcp and srcn
+Isrcp 0 srcp dc 0 ac 0
+Isrcn 0 srcn dc 0 ac 0
+
 * DC pins for .ac
 * The OTA inputs and the boosted flip gates have no DC path in hold, and at 85 C junction
 * and subthreshold leakage moves them far from their transient values in a plain .op. Each
@@ -120,6 +124,13 @@ save vdd outp outn outpa outna ctrl vocm vbctrl inp inn vcmi xsp.xflip.g xsn.xfl
 tran 0.1n 3.08u
 let gpv = v(xsp.xflip.g) - v(outp)
 let gnv = v(xsn.xflip.g) - v(outn)
+
+* A failed measure keeps its old value, so each starts from one it cannot return, and the
+* deck stops without figures if that value is still there.
+set levels = ( inp_end inn_end vcmi_end gp_end gn_end ncasp_end ncasn_end pcasp_end pcasn_end )
+foreach level $levels
+  let $level = 1e9
+end
 meas tran inp_end avg v(inp) from=3.05u to=3.08u
 meas tran inn_end avg v(inn) from=3.05u to=3.08u
 meas tran vcmi_end avg v(vcmi) from=3.05u to=3.08u
@@ -129,6 +140,12 @@ meas tran ncasp_end avg v(ncasp) from=3.05u to=3.08u
 meas tran ncasn_end avg v(ncasn) from=3.05u to=3.08u
 meas tran pcasp_end avg v(pcasp) from=3.05u to=3.08u
 meas tran pcasn_end avg v(pcasn) from=3.05u to=3.08u
+foreach level $levels
+  if $level = 1e9
+    echo stopped: no hold-state level $level from the transient
+    quit
+  end
+end
 set ncasp_v = "$&ncasp_end"
 set ncasn_v = "$&ncasn_end"
 set pcasp_v = "$&pcasp_end"
@@ -164,8 +181,18 @@ let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = abs(t)
 let tph = 180*cph(t)/pi
 let dc_gain_db = db(tmag[0])
+let fc = 0
+let phc = 1e9
 meas ac fc when tmag=1 fall=1
+if fc = 0
+  echo stopped: the hold loop has no unity-gain crossing below 10 GHz
+  quit
+end
 meas ac phc find tph at=fc
+if phc = 1e9
+  echo stopped: no hold-loop phase at its crossover
+  quit
+end
 let pm_deg = 180 + phc
 let fc_mhz = fc/1e6
 print dc_gain_db fc_mhz pm_deg
@@ -187,7 +214,12 @@ let ia = ac4.i(Vinjf)
 let ti = ia/(1 - ia)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = abs(t)
+let fcaux = 0
 meas ac fcaux when tmag=1 fall=1
+if fcaux = 0
+  echo stopped: the aux_p loop has no unity-gain crossing below 10 GHz
+  quit
+end
 set fc_aux_p = "$&fcaux"
 
 alter @Vinjs[acmag] = 1
@@ -201,7 +233,12 @@ let ia = ac6.i(Vinjs)
 let ti = ia/(1 - ia)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = abs(t)
+let fcaux = 0
 meas ac fcaux when tmag=1 fall=1
+if fcaux = 0
+  echo stopped: the aux_n loop has no unity-gain crossing below 10 GHz
+  quit
+end
 set fc_aux_n = "$&fcaux"
 
 * folding-node pole with the boost taken away
@@ -220,18 +257,45 @@ alter @Ifoldn[acmag] = 1
 alter @Ifoldn[acphase] = 180
 ac dec 40 1e6 1e11
 let hfold = abs(i(Vinjp) - i(Vinjn))/2
+let hfold_ref = 0
+let fold_pole = 0
 meas ac hfold_ref find hfold at=10e6
 let hfold_pole = hfold_ref/sqrt(2)
 meas ac fold_pole when hfold=hfold_pole fall=1
+if (hfold_ref = 0) | (fold_pole = 0)
+  echo stopped: no folding-node pole below 100 GHz
+  quit
+end
+set fold_pole = "$&fold_pole"
 
-* each crossover must lie above the hold loop's and below the folding-node pole; above 1 means inside
+* source-node pole, same pins
+alter @Ifoldp[acmag] = 0
+alter @Ifoldn[acmag] = 0
+alter @Isrcp[acmag] = 1
+alter @Isrcn[acmag] = 1
+alter @Isrcn[acphase] = 180
+ac dec 40 1e6 1e11
+let hsrc = abs(i(Vinjp) - i(Vinjn))/2
+let hsrc_ref = 0
+let srcp_pole = 0
+meas ac hsrc_ref find hsrc at=10e6
+let hsrc_pole = hsrc_ref/sqrt(2)
+meas ac srcp_pole when hsrc=hsrc_pole fall=1
+if (hsrc_ref = 0) | (srcp_pole = 0)
+  echo stopped: no srcp pole below 100 GHz
+  quit
+end
+
+* each crossover must lie above the hold loop's and below the pole of the node its loop holds
+* aux_p holds the folding node and aux_n the PMOS cascode source. Above 1 means inside.
 let fc_aux_p_mhz = $fc_aux_p/1e6
 let fc_aux_n_mhz = $fc_aux_n/1e6
-let fold_pole_mhz = fold_pole/1e6
+let fold_pole_mhz = $fold_pole/1e6
+let srcp_pole_mhz = srcp_pole/1e6
 let window_low = min($fc_aux_p, $fc_aux_n)/$fc_hold
-let window_high = fold_pole/max($fc_aux_p, $fc_aux_n)
+let window_high = min($fold_pole/$fc_aux_p, srcp_pole/$fc_aux_n)
 let boost_window = min(window_low, window_high)
-print fc_aux_p_mhz fc_aux_n_mhz fold_pole_mhz window_low window_high boost_window
+print fc_aux_p_mhz fc_aux_n_mhz fold_pole_mhz srcp_pole_mhz window_low window_high boost_window
 
 * hold-loop gain for the datasheet, from the plot of the second run
 setplot ac2

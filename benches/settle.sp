@@ -54,11 +54,25 @@ save v(outp) v(outn)
 tran 0.05n 2.55u 0 0.2n
 
 * the long hold starts at the falling clock edge at 2.05 us and ends at 2.55 us
+* Both readings count from that edge, not from the hold phase. The phase generator opens s1 0.7
+* to 1.4 ns after the edge and closes s2 after its non-overlap, 1.3 to 3.2 ns after it (ff to ss),
+* so at 2.07 us the hold loop has had only 17 to 19 ns to settle.
 let vod = v(outp) - v(outn)
+
+* A failed measure keeps its old value, so each starts from one it cannot return.
+let v_20ns = 1e9
+let v_early = 1e9
+let v_final = 1e9
+meas tran v_20ns find vod at=2.07u
 meas tran v_early find vod at=2.09u
 meas tran v_final find vod at=2.549u
+if (v_20ns = 1e9) | (v_early = 1e9) | (v_final = 1e9)
+  echo stopped: the held output was not found in the run
+  quit
+end
+let error_20ns_mv = abs(v_20ns - v_final) * 1e3
 let error_mv = abs(v_early - v_final) * 1e3
-print error_mv v_final
+print error_20ns_mv error_mv v_final
 
 * waveforms for the datasheet
 let clk_src = v(clk_src)
