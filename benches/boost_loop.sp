@@ -20,6 +20,7 @@ Xauxfp vfold foldp ncaspa vbp vbn vbnc vbpc vdd 0 aux_p
 Xauxfn vfold foldn ncasn vbp vbn vbnc vbpc vdd 0 aux_p
 Xauxsp vsrc srcp pcaspa vbp vbn vbpc vdd 0 aux_n
 Xauxsn vsrc srcn pcasn vbp vbn vbpc vdd 0 aux_n
+XCx outp outn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ the OTA's noise-limiting capacitor of cells/ota.sp, which this unrolled OTA must carry too
 XCloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 

@@ -52,6 +52,7 @@ Xauxfp vfold foldp ncaspa vbp vbn vbnc vbpc vdd 0 aux_p
 Xauxfn vfold foldn ncasn vbp vbn vbnc vbpc vdd 0 aux_p
 Xauxsp vsrc srcp pcaspa vbp vbn vbpc vdd 0 aux_n
 Xauxsn vsrc srcn pcasn vbp vbn vbpc vdd 0 aux_n
+XCx outpa outna sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ the OTA's noise-limiting capacitor of cells/ota.sp, which this unrolled OTA must carry too
 Xsp vinp outp inp s1 s1b s1e s2 s2b vcmi vdd 0 sampler
 Xsn vinn outn inn s1 s1b s1e s2 s2b vcmi vdd 0 sampler
 Xcmfb outp outn ctrl vocm vbctrl cm1 cm1b cm2 cm2b vdd 0 cmfb
