@@ -176,14 +176,18 @@ Third round
        the OTA's gain over +-0.3 V per side falls to 74.5 dB (slow devices) and 75.5 dB (fast devices), and the
        cascode of the aux_p output stage leaves saturation at the slow one.
      - medium
-     - Not fixed yet. The aux_p output cascode keeps vbpc + Vth - vout whatever its width, so the fix lies in
-       the cascode levels of the OTA and its boost amplifiers, not in a device size.
-     - ``ota_gain_85C_1v62`` and ``ota_headroom_85C_1v62``, open in ``signoff/pending``, and ``make crossings``.
+     - The aux_p output cascode keeps vbpc + Vth - vout whatever its width, so the fix went into the levels.
+       The cascode now takes its gate from a diode of its own, with a wider mirror and cascodes, and vfold and
+       vsrc come from diodes that follow the cascodes (``doc/notes/ota-hot-low-supply.md``). The CI run of
+       292f019 gave 80.2 dB and 65.7 mV there.
+     - ``ota_gain_85C_1v62`` and ``ota_headroom_85C_1v62`` at ss_m20C_1v62 and ff_85C_1v98, and ``make
+       crossings``.
    * - 16
      - With the extracted core the boost-loop margin falls to 59.6 degrees at ff_m20C_1v98 and 59.2 degrees at
        ss_m20C_1v62 with the passives low, both crossings that the sign-off corners leave out.
      - medium
-     - Not fixed yet. The extracted folding nodes carry about 38 fF against the 4 fF that the schematic
-       estimated. A larger aux_p compensation capacitor is the known lever, checked together with the boost
-       window.
-     - ``make crossings`` (``doc/crossings.md``), open in ``signoff/pending``.
+     - The extracted folding nodes carry about 38 fF against the 4 fF that the schematic estimated. The aux_p
+       compensation went from 10 to 15 fF and the aux_n from 50 to 60 fF, which gave 63.5 and 63.2 degrees at
+       the two crossings with the boost window kept (``doc/notes/boost-margin-crossings.md``). The crossings
+       rerun on the design of c990b16 gave 62.5 and 61.3 degrees there (``doc/crossings.md``).
+     - ``boost_pm`` and ``boost_window`` at every corner, and ``make crossings`` (``doc/crossings.md``).
