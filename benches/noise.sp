@@ -65,9 +65,6 @@ XCssn ssumn scinn sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 Xmep ssump vdd vcmi 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmen ssumn vdd vcmi 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xotas ssump ssumn soutp soutn sctrl sfoldp sfoldn vbp vbn vbpc vbnc vfold vsrc vdd 0 ota
-* zero-trim current of the reset OTA, whose own noise is not sampled
-Itrimsp vdd sfoldp 13.3u
-Itrimsn vdd sfoldn 13.3u
 Vgreset greset soutp {vdd}
 Xresetp soutp greset soutn 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xresetn soutp greset soutn 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

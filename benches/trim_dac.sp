@@ -55,6 +55,8 @@ set sweep = $curplot
 let dif1 = vector(64)
 let dif0 = vector(64)
 let tot1 = vector(64)
+let tot0 = vector(64)
+let pos1 = vector(64)
 
 foreach h 1 0
   if $h = 1
@@ -99,19 +101,37 @@ foreach h 1 0
     op
     let dd = (i(vfp) - i(vfn)) * 1e6
     let tt = (i(vfp) + i(vfn)) * 1e6
+    let pp = i(vfp) * 1e6
     set dds = "$&dd"
     set tts = "$&tt"
+    set pps = "$&pp"
     destroy $curplot
     setplot $sweep
     if $h = 1
       let dif1[k] = $dds
       let tot1[k] = $tts
+      let pos1[k] = $pps
     else
       let dif0[k] = $dds
+      let tot0[k] = $tts
     end
     let k = k + 1
   end
 end
+
+* code 63 at full scale with the folding nodes 50 mV lower, where the unit's switch must stay saturated
+op
+let high = i(vfp)
+set highs = "$&high"
+destroy $curplot
+alter vfp dc = 0.2
+alter vfn dc = 0.2
+op
+let low = i(vfp)
+set lows = "$&low"
+destroy $curplot
+setplot $sweep
+let droop_0v2_pct = 100 * (1 - $lows / $highs)
 
 * step errors in steps
 let avg1 = (dif1[63] - dif1[0]) / 63
@@ -123,7 +143,14 @@ if vecmax(err0) > step_error_max
   let step_error_max = vecmax(err0)
 end
 
-let unit_ua = mean(tot1) / 64
+* steps 30 to 34, either side of the sign change at 31 to 32
+let sign_step_error = vecmax(err1[30,33])
+if vecmax(err0[30,33]) > sign_step_error
+  let sign_step_error = vecmax(err0[30,33])
+end
+
+* code 63 puts 32 units on foldp and code 0 puts 31 on foldn
+let unit_ua = (tot1[63] + tot1[0]) / 63
 let msb_step_error = err1[31]
 let step_ua = avg1
 let diff_ua_code0 = dif1[0]
@@ -133,6 +160,13 @@ let diff_ua_code32_half0 = dif0[32]
 * +0.5: the half unit moves the trim the way a higher code does, so the kept code rounds
 let half_step = (dif1[32] - dif0[32]) / avg1
 let iref_v = $vrefs
-print unit_ua step_ua step_error_max msb_step_error diff_ua_code0 diff_ua_code32 diff_ua_code63 diff_ua_code32_half0 half_step iref_v
+
+* folding-node current at zero trim, and the most on one node, which the OTA's sink must carry
+let zero_trim_ua = tot1[31]
+let full_scale_ua = pos1[63]
+if tot0[0] > full_scale_ua
+  let full_scale_ua = tot0[0]
+end
+print unit_ua step_ua step_error_max msb_step_error sign_step_error diff_ua_code0 diff_ua_code32 diff_ua_code63 diff_ua_code32_half0 half_step iref_v zero_trim_ua full_scale_ua droop_0v2_pct
 .endc
 .end

@@ -32,7 +32,8 @@ module kethold_channel (
 
   real held_input;
 
-  // Trim in steps: code k steers k units against 63 - k, and the half unit adds half a step.
+  // Trim in steps, as the sign-magnitude DAC decodes it: code k steers k - 31 units to foldp from code 32 up
+  // and 31 - k to foldn below, and the half unit sits on foldn while half is low.
   function automatic real trim_steps(input logic [5:0] code, input logic half_on);
     return $itor(code) - 31.5 + (half_on ? 0.5 : 0.0);
   endfunction

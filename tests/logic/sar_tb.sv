@@ -139,7 +139,7 @@ module sar_tb;
 
   // The search from the last rise of en: its timing, its code, and the code held with the offset moved.
   task automatic check_search(input real offset_mv, input real step_mv);
-    real residual;
+    real residual, trim_after, rounded;
 
     // the first edge lets the rise of en reach the event counts
     @(posedge clk);
@@ -150,6 +150,12 @@ module sar_tb;
     residual = dut_channel.residual_mv();
     if (want > 0 && want < 63 && (residual > 0.5 * step_mv || residual < -0.5 * step_mv))
       fail($sformatf("residual %0.3f mV after done", residual));
+
+    // the trim after done is the offset rounded to whole steps, with the opposite sign
+    trim_after = dut_channel.trim_steps(trim, half);
+    rounded = -$floor(offset_mv / step_mv + 0.5);
+    if (want > 0 && want < 63 && (trim_after > rounded + 1.0e-9 || trim_after < rounded - 1.0e-9))
+      fail($sformatf("trim of %0.2f steps after done, expected %0.2f", trim_after, rounded));
 
     dut_channel.offset_mv = -offset_mv;
     repeat (HELD_CYCLES) @(posedge clk);
@@ -196,11 +202,13 @@ module sar_tb;
 
   initial begin
     real steps[5];
+    real near_zero[9];
     real offset_mv;
     integer threshold;
 
     // trim steps of the slow, typical and fast corners and the ends of their span
     steps = '{0.5, 0.547, 0.65, 0.765, 0.8};
+    near_zero = '{0.0, 0.25, 0.49, 0.51, 0.75, 1.0, 1.49, 1.51, 2.0};
 
     // offsets across the trim range and past both ends
     foreach (steps[i]) begin
@@ -213,6 +221,14 @@ module sar_tb;
       for (threshold = -31; threshold <= 31; threshold++) begin
         search((threshold - 0.5 + 0.02) * steps[i], steps[i], 10.0);
         search((threshold - 0.5 - 0.02) * steps[i], steps[i], 10.0);
+      end
+    end
+
+    // offsets of either sign around the sign change of the trim, zero among them
+    foreach (steps[i]) begin
+      foreach (near_zero[j]) begin
+        search(near_zero[j] * steps[i], steps[i], 10.0);
+        if (near_zero[j] != 0.0) search(-near_zero[j] * steps[i], steps[i], 10.0);
       end
     end
 
