@@ -35,12 +35,14 @@ capacitor ratio. A switched-capacitor CMFB keeps the output common mode at vdd/2
 
 When en rises the logic holds the channel in calibration. The OTA inputs stay at vcmi with no feedback. For each
 of six bits the outputs are reset for 2 cycles, the OTA integrates its own offset for 5 cycles, and the StrongARM
-comparator decides the bit. The trim DAC steers 0.42 uA units into one folding node or the other, and its top
-five bits are thermometer-coded. A half-step element steers one more unit to foldp. It is off during the search,
-so every decision threshold lies half a step between two final levels, and on in reset and after done, so the
-final levels include zero and the kept code rounds to the nearest step. en reaches the search through a two-flop
-synchronizer, which its fall clears at once, so the search starts two cycles after en rises and takes 50 cycles
-more. done rises on the 53rd clock edge after en, 5.29 us after it in the cal bench at ss_m20C_1v62.
+comparator decides the bit. The trim DAC is sign-magnitude. From code 32 up it steers code - 31 units of about
+1.8 uA into foldp, up to code 31 it steers 31 - code units into foldn, and it dumps every unit it does not use to
+vss, so at zero trim no trim current sits on the folding nodes. The half-step element is half a unit. It sits on
+foldn during the search, so every decision threshold lies half a step between two final levels, and it is dumped
+in reset and after done, which moves the trim half a step up, so the final levels include zero and the kept code
+rounds to the nearest step. en reaches the search through a two-flop synchronizer, which its fall clears at once,
+so the search starts two cycles after en rises and takes 50 cycles more. done rises on the 53rd clock edge after
+en, 5.29 us after it in the cal bench at ss_m20C_1v62.
 
 ## Performance
 
@@ -162,7 +164,7 @@ ideal sample-and-hold and 88.6 dB of SFDR.
 
 Only the OTA core is drawn so far: 25.07 by 42.62 um, 1,068 um2 (ota_core.area_um2 of `signoff run
 signoff/ota_core.toml` in the CI run of 292f019), with 246 fF of extracted wiring capacitance. The rest is an estimate.
-Counted from the netlists by `scripts/area.py`, the channel holds 887 transistors with 1,620 um2 of gate area and
+Counted from the netlists by `scripts/area.py`, the channel holds 918 transistors with 1,070 um2 of gate area and
 6,211 um2 of MIM capacitance. The plan's estimate with wiring is about 0.018 mm2.
 
 ![The drawn OTA core](ota_core_layout.png)

@@ -1,17 +1,28 @@
 # Planted fault: trim DAC units at twice the width
 
 `tests/faults/trim_unit_double_width.patch` is a deliberate test bug. It changes `scripts/gen_trim_dac.py` so
-that every steered unit of the trim DAC is drawn at 6 um instead of the 3 um of the reference units, and carries
-the regenerated `cells/trim_dac.sp`. Each unit then mirrors more than the reference current, and the trim step
-grows. It is the kind of slip that an edit of the unit width in one place of the generator would make.
+that every steered half-unit device of the trim DAC is drawn at 2 um instead of the 1 um of the reference
+devices, and carries the regenerated `cells/trim_dac.sp`. Each unit then mirrors about twice the reference
+current, and the trim step about doubles. It is the kind of slip that an edit of the unit width in one place of
+the generator would make.
 
-The [[fault]] entry holds it to the trim_step row. With the patch applied to a copy, `signoff sim
-signoff/kethold.toml trim_step --corner tt_27C_1v80` (extracted OTA core) gave 1.011 mV against the row's
-0.8 mV, so the row is missed and the fault is caught.
+The [[fault]] entry holds it to the trim_step row. With the patch applied to a copy of commit ee7b9b9, `signoff
+sim signoff/kethold.toml trim_step --corner tt_27C_1v80` (extracted OTA core) gave 2.57 mV (3.54 uA a code)
+against 1.32 mV (1.81 uA a code) unpatched, so the step grows by 1.95. The trim_dac bench on the patched copy gave
+3.26 uA a code against 1.67 uA, with the half step still at 0.50 of a step, because the half unit is drawn wider
+as well. On that commit the input pair has 1.38 mS and the row's 0.8 mV is missed even without the patch. With
+the pair at the 2.8 mS that the step is sized for, the patched step would be about 1.27 mV (3.54 uA over 2.8 mS) against 0.65 mV, and
+the row still catches it.
 
-The model takes its trim step from the same trim_step deck. We ran the model bench on commit 71e9cfe, which came
-before the later change to the bias levels, once on a patched copy and once unpatched, both with `signoff sim signoff/kethold.toml model --corner
-tt_27C_1v80`:
+The model bench takes its trim_step_mv from the same trim_step deck, so the patch moves the model's trim step
+from 1.32 to 2.57 mV at tt on this commit. The model bench itself was not run on the patched copy of this DAC.
+
+## Earlier two-sided DAC
+
+Before the sign-magnitude DAC the patch drew the units at 6 um instead of 3 um. With it, trim_step at
+tt_27C_1v80 (extracted OTA core) gave 1.011 mV against the row's 0.8 mV. We ran the model bench on commit
+71e9cfe, which came before the later change to the bias levels, once on a patched copy and once unpatched, both
+with `signoff sim signoff/kethold.toml model --corner tt_27C_1v80`:
 
 | Model figure | Unpatched | Patched |
 |---|---|---|
@@ -22,10 +33,7 @@ tt_27C_1v80`:
 | agree_rms_mv | 0.156 | 0.197 |
 | sndr_db | 63.25 | 63.21 |
 
-The step grows by a factor of 1.57 rather than 2, because the output current of the doubled units is read
+There the step grew by a factor of 1.57 rather than 2, because the output current of the doubled units was read
 through the same switches and folding nodes (1.39 uA of step current against 0.89 uA). The extra current in the
-folding nodes also moves the OTA's gain and the record's third-order term a little. The model still agrees with
-the transistors, since the record runs at zero trim, where the step does not enter. What the doubled step does
-to the channel shows in the search: the residual offset after calibration can reach half of 1.01 mV at the OTA
-input, most of the 0.6 mV that the offset row allows. No mismatch run of the cal bench was made on the patched
-copy.
+folding nodes also moved the OTA's gain and the record's third-order term a little. The model still agreed with
+the transistors, since the record runs at zero trim, where the step does not enter.

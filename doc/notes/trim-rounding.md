@@ -22,3 +22,6 @@ Checks of the change:
   (schematic), held by the project's row half_step.
 - The cal bench without mismatch at ss_m20C_1v62 (schematic, a `signoff sim` run of the bench) ended on code 31
   with 0.00013 mV of channel offset and 0.00017 mV of OTA offset.
+
+The sign-magnitude DAC that followed keeps these final levels, with its half unit on foldn during the search and
+dumped after done (Trim DAC in sign-magnitude).

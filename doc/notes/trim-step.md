@@ -10,3 +10,6 @@ now says so.
 
 The reference now has 24 units, so one unit is about 0.42 uA. The step is 0.64 mV at tt, 0.75 mV at ff and
 0.54 mV at ss, and the range is about +-20 mV at tt.
+
+The sign-magnitude DAC that followed sets the step with its own reference count (Trim DAC in sign-magnitude,
+Step size).

@@ -11,3 +11,6 @@ The kit's pfet_01v8 matches at 5.856 mV um for one device, and the units cannot 
 ## Fix
 
 The top five bits are now thermometer-coded inside the cell (31 segments of 2 units, row and column decode in static gates), and bit 0 stays binary. The worst transition then compares 2 units with 1, so the units could shrink to W 3 um and L 4.5 um (13.5 um2, 1.1 um2 of gate area in all for 82 units). Over 40 samples the code 31 to 32 step has an rms error of 0.026 step (0.08 step at 3 sigma), and the worst step of any sample over all 63 codes is 0.10 step. At ss and -20 C the iref node sits at 0.39 V.
+
+The sign-magnitude DAC that followed uses other units and 15 segments of 2 units on its magnitude bits (Trim DAC
+in sign-magnitude).
