@@ -76,12 +76,21 @@ Rcmf cmsense cmf 1
 Ccmf cmf 0 1000
 Epctl pctl vbctrl cmf 0 100
 Rpctl pctl ctrlc 10g
-Epsp psp0 0 vcmi 0 1
+Epsp pspx 0 vcmi 0 1
+Eservp psp0 pspx sd 0 500
 Vpsp psp0 psp dc 0
 Rpsp psp inp 1t
-Epsn psn0 0 vcmi 0 1
+Epsn psnx 0 vcmi 0 1
+Eservn psn0 psnx sd 0 -500
 Vpsn psn0 psn dc 0
 Rpsn psn inn 1t
+* With mismatch the OTA's offset times its DC gain would move the outputs of the DC solution far from
+* the transient's, so a differential servo on the input pins holds the outputs at the transient's final
+* differential level. It is rolled off below 1 mHz and acts only once the pins are lowered to 100 Mohm.
+Eerr err 0 outp outn 1
+Vvod err errt dc 0
+Rserv errt sd 1
+Cserv sd 0 1000
 Epgp pgp0 0 outp 0 1
 Vpgp pgp0 pgp dc {-0.88*vdd}
 Rpgp pgp xsp.xflip.g 1t
@@ -139,6 +148,8 @@ meas tran ctl_end avg v(ctrlc) from=3.05u to=3.08u
 meas tran vbctrl_end avg v(vbctrl) from=3.05u to=3.08u
 meas tran inp_end avg v(inp) from=3.05u to=3.08u
 meas tran inn_end avg v(inn) from=3.05u to=3.08u
+let vodv = v(outp) - v(outn)
+meas tran vod_end avg vodv from=3.05u to=3.08u
 meas tran vcmi_end avg v(vcmi) from=3.05u to=3.08u
 meas tran gp_end avg gpv from=3.05u to=3.08u
 meas tran gn_end avg gnv from=3.05u to=3.08u
@@ -154,6 +165,7 @@ let dsp = inp_end - vcmi_end
 let dsn = inn_end - vcmi_end
 alter Vpsp dc = -dsp
 alter Vpsn dc = -dsn
+alter Vvod dc = vod_end
 alter Vpgp dc = -gp_end
 alter Vpgn dc = -gn_end
 alter Rpsp = 100meg

@@ -2,12 +2,12 @@
 .subckt cmfb outp outn ctrl vocm vbctrl cm1 cm1b cm2 cm2b vdd vss
 
 * fixed sensing capacitors, top plate on ctrl
-XCcp ctrl outp sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 500 fF against about 0.7 pF of source gates on ctrl
-XCcn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ as XCcp
+XCcp ctrl outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against about 0.25 pF of source gates on ctrl
+XCcn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCcp
 
 * refresh capacitors, top plate on the ctrl side
-XCrp topp botp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 250 fF, half of Cc for a refresh of about a third of the error a cycle
-XCrn topn botn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ as XCrp
+XCrp topp botp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF, half of Cc for a refresh of about a third of the error a cycle
+XCrn topn botn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ as XCrp
 
 * output and vocm side, bootstrapped
 Xsoutp outp botp cm1 cm1b vdd vss bootstrap
