@@ -67,8 +67,8 @@ XMinn7 foldn inn tail tail sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=
 XMinn8 foldn inn tail tail sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMinp1
 XMinn9 foldn inn tail tail sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMinp1
 
-* sinks, 53 units of the vbn reference per side
-XMsinkp1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the vbn reference, 530 uA per side covers the whole tail, the one-sided trim and 30 uA so a full-scale step keeps the cascode on
+* sinks, 52 units of the vbn reference per side
+XMsinkp1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the vbn reference, 520 uA per side covers the whole tail, the one-sided trim of up to 62 uA and 18 uA so a full-scale step keeps the cascode on
 XMsinkp2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkp3 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkp4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
@@ -120,7 +120,6 @@ XMsinkp49 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd
 XMsinkp50 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkp51 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkp52 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMsinkp53 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkn1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkn2 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkn3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
@@ -173,7 +172,6 @@ XMsinkn49 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd
 XMsinkn50 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkn51 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkn52 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMsinkn53 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 
 * NMOS cascodes
 XMncasp outp ncasp foldp vss sky130_fd_pr__nfet_01v8 W=36 L=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ density of the vfold replica cascode at 310 uA, Vdsat 0.12 V so outp can fall to 0.51 V

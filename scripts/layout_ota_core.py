@@ -277,8 +277,13 @@ def centred(islands, gap=270):
 
 
 def interleaved(sides, count, supply, gate, y, width, length):
-    """count fingers whose drains alternate over sides, from a supply stripe at the left, so the first side has one
-    finger more. A dummy island closes the right end, where a drain ends the row."""
+    """count fingers whose drains alternate over sides, from a supply stripe at the left. An odd count gives the
+    first side one finger more and ends on a drain, which a dummy island closes. An even count gives both sides
+    the same and ends on a supply stripe, which takes a tied dummy gate of its own."""
+    if count % 2 == 0:
+        stripes = [supply] + interdigitated(alternate(sides, count // 2), supply) + [supply]
+        stripes, gates = fingers(stripes, gate, dummy_left=supply, dummy_right=supply)
+        return centred([Island(0, y, width, length, stripes, gates)])
     stripes, gates = fingers([supply] + interdigitated(alternate(sides, count // 2 + 1), supply), gate, dummy_left=supply)
     return centred([Island(0, y, width, length, stripes, gates), dummy(0, y, width, length, supply)])
 
@@ -323,12 +328,12 @@ def draw(name):
     sink_w, sink_l = 1000, 500
     strap = 400 + 2 * TRACK_PITCH + 160     # diffusion to the end of a strap on the far track
     y += pair_w + margin + WELL_OVER + WELL_TAP + RING + strap + 200
-    # Row a holds 27 foldp and 26 foldn fingers, row b the reverse, so both sides share one centroid.
+    # Each row holds 26 foldp and 26 foldn fingers, so both sides share one centroid.
     # The rows face each other across their vbn buses and keep their tracks outside, so no foldp track runs
     # beside a foldn track. In each row the nearer track is the side with more drain stripes, which gives each
     # side one near and one far track.
     y_b = y + sink_w + BUS_OUT + ROW_GAP + BUS_OUT
-    sinks = [Row(d, interleaved(sides, 53, "vss", "vbn", row_y, sink_w, sink_l), False, {"vbn": bus}, pad,
+    sinks = [Row(d, interleaved(sides, 52, "vss", "vbn", row_y, sink_w, sink_l), False, {"vbn": bus}, pad,
                  {sides[0]: edge, "vss": edge + step, sides[1]: edge + 2 * step})
              for row_y, sides, bus, pad, edge, step in ((y, ["foldp", "foldn"], "top", "bottom", y - 400, -TRACK_PITCH),
                                                        (y_b, ["foldn", "foldp"], "bottom", "top", y_b + sink_w + 400, TRACK_PITCH))]

@@ -32,7 +32,7 @@ def centroid(fingers, side):
 
 
 def test_finger_counts(fingers):
-    wanted = {"inp": 36, "inn": 36, "foldp": 53, "foldn": 53, "srcp": 31, "srcn": 31, "tail": 44,
+    wanted = {"inp": 36, "inn": 36, "foldp": 52, "foldn": 52, "srcp": 31, "srcn": 31, "tail": 44,
               "ncasp": 8, "ncasn": 8, "pcasp": 16, "pcasn": 16}
     assert {device: centroid(fingers, device)[0] for device in wanted} == wanted
     assert len(fingers) == sum(wanted.values())

@@ -4,8 +4,8 @@ The OTA holds four feedback loops. The hold loop closes through the flip-around 
 amplifiers hold the folding nodes (foldp, foldn) through the NMOS cascode gates, and two aux_n amplifiers hold
 the PMOS cascode sources (srcp, srcn) through the PMOS cascode gates. The margin benches now measure each boost
 loop over the whole output swing, bound each boost crossover by the pole of the node that its loop holds, and
-read the settling error earlier in the hold. The gain bench now servos the outputs to the running common mode
-of the clocked CMFB instead of vocm.
+read the settling error earlier in the hold. The gain bench now takes the least gain over a band of
+common modes that holds the running one of the clocked CMFB.
 
 | Bench | Figure | What it measures |
 |---|---|---|
@@ -14,7 +14,7 @@ of the clocked CMFB instead of vocm.
 | loop | srcp_pole_mhz | pole of the PMOS cascode source with the boost taken away and the hold loop open |
 | loop | boost_window | least ratio of each boost crossover over the hold crossover, the folding-node pole over the aux_p crossover and the srcp pole over the aux_n crossover |
 | settle | error_20ns_mv (row settle_20ns) | output 20 ns after the falling clock edge against the end of a 500 ns hold |
-| ota_gain | ocm_shift_mv | running output common mode of a channel in hold against vocm |
+| ota_gain | gain_db (row ota_gain and the rows at 85 C, 1.62 V) | least gain over the swing and over vocm, vocm + 10 mV and vocm + 20 mV |
 
 Every figure below comes from `signoff sim` runs of these benches, or of copies where this is said, on the
 cells of commit c990b16, with the extracted OTA core unless the run is marked as schematic.
@@ -98,17 +98,14 @@ cascode, so a common-mode shift helps one and hurts the other. At 85 C and 1.62 
 on slow devices and a higher one on fast devices, and the running common mode lies on the worse side at both. The row ota_gain_85C_1v62
 drops from 80.22 to 80.04 dB. The common-mode loop bench at the same two points gave -4.08 and +2.22 mV.
 
-The bench now contains a second channel in hold with its own bias, trim DAC, samplers and clocked CMFB. It runs
-the 3.08 us transient of the common-mode loop bench (at a 0.2 ns step ceiling and with KLU) and moves the
-servo target of the amplifier under test by the running common mode against vocm. The amplifier under test is
-unchanged, so the gain is still that of the OTA with 1 pF loads. Note that the bench now takes about 5 minutes a
-run instead of about 10 s, and it runs at five points in the channel's sign-off, three in the core's, in the
-model bench and under the fault aux_p_inputs_swapped. On a copy with that fault applied the bench still prints a
-gain (-108 dB at tt_27C_1v80, 30.6 dB there at 85 C and 1.62 V), so the row still catches it.
-
-A variant that measured the gain on the channel's own amplifier, with the samplers and the CMFB on its outputs
-and its inputs pinned, was not kept. It gave 80.04 dB at ss and 79.96 dB at ff (85 C, 1.62 V), because at 85 C
-on fast devices the switches in hold load the outputs and take about 0.2 dB.
+A bench that held a second channel in hold with its own clocked CMFB, ran the common-mode loop's 3.08 us
+transient and moved the servo target by the running common mode gave the rows above (second-last column), but
+took about 5 minutes a run against about 10 s, at five points in the channel's sign-off, three in the core's, in
+the model bench, under the fault aux_p_inputs_swapped and over the new mismatch samples. It was not kept. With
+the quieter OTA the running common mode lies 5 to 17 mV above vocm at every corner and crossing (cm_loop on
+3ba2e8a, ocm_run against vocm_avg), so the bench now takes the least gain over vocm, vocm + 10 mV and
+vocm + 20 mV, which covers the running common mode wherever it lies in that band, at the cost of six more .ac
+points.
 
 ## Not run
 

@@ -1,7 +1,7 @@
 # Trim DAC in sign-magnitude
 
-The trim DAC carries only the magnitude of the correction. Every unit is two half-unit PMOS devices (pfet_01v8_lvt,
-W 1 um, L 8 um) with three switches, to foldp, to foldn and to vss. A unit that the code does not use is dumped to
+The trim DAC carries only the magnitude of the correction. Every unit is two half-unit PMOS devices (pfet_01v8,
+W 4 um, L 4 um) with three switches, to foldp, to foldn and to vss. A unit that the code does not use is dumped to
 vss, so it keeps its current and nearly its drain voltage at every code, and at zero trim no trim current sits on
 either folding node. The search keeps its offset-binary code and the cell decodes it. From code 32 up a sign unit
 and c[4:0] more units go to foldp, and up to code 31 the complement of c[4:0], that is 31 - c units, goes to foldn.
@@ -26,31 +26,24 @@ formula.
 
 The step is one unit of differential current, 20 uA / REFERENCE_HALF_UNITS in `scripts/gen_trim_dac.py`, so the
 step moves in one line of the generator. With 12 half units the trim_dac bench, which sinks an ideal 10 uA, reads
-1.67 uA a code. In the channel the bias block's sink gives the reference more than 10 uA, because its drain sits at
-the iref level (0.52 to 1.13 V) while its own reference sits at vfold, and the trim_step bench reads 1.81 uA a code
-at tt. That is 0.65 mV at the input of an OTA with a 2.8 mS pair. With the present OTA (1.38 mS at tt) trim_step
-reads 1.32 mV, twice the aim, so the row trim_step is missed at every corner until the new OTA is merged.
-
-The sink's excess grows with the iref level, from 2 % at ss and 9 % at tt to 16 % at ff, so the step current at ff
-is 7 % above that at tt, at the corner where gm is lowest. With gm 12 to 16 % below tt at ff, the step there would
-be 1.94 uA over 2.35 to 2.46 mS, 0.79 to 0.82 mV, at or just over the 0.8 mV row. Thirteen half units would give
-0.60 mV at tt and at most 0.76 mV at ff. A cascode on the sink from vbnc, which holds its drain at vfold like its
-reference, took only 2 % off the ff step against tt in a trial with 11 half units, so the bias block is unchanged.
+1.66 uA a code. In the channel the bias block's sink gives the reference a little more than 10 uA, because its
+drain sits at the iref level while its own reference sits at vfold. With the quieter OTA (pair gm 2.94 mS at tt
+and 2.71 mS at ff) trim_step reads 0.596 mV at tt_27C_1v80 and 0.695 mV at ff_85C_1v98 (`signoff sim
+signoff/kethold.toml trim_step` on 52b8e75, extracted core), against the 0.8 mV row.
 
 ## Headroom
 
-The unit devices run at gm/Id of 3.7 to 4.6 /V (Vdsat 0.38 V at ss to 0.51 V at ff) for a low noise current. A
-regular PMOS at a similar gm/Id (W 1 um, L 5 um) needs 1.40 V of Vsg at ss_m20C_1v62, which leaves iref at 0.22 V,
-below the 0.35 V that the bias sink needs, so the units are low-Vt. The switches are low-Vt as well. Regular-Vt
-switches need about 1.1 V of Vsg at ss and left the units only 0.1 V above their Vdsat, while the low-Vt switches
-leave 0.5 V with the folding nodes at 0.2 V. At ff_85C_1v98 the switch itself keeps 90 mV above its Vdsat at 0.2 V.
-The trim_dac bench moves both folding nodes from 0.25 to 0.2 V at full scale (droop_0v2_pct), and the current
-changes by less than 0.004 %.
+The first cut used low-Vt devices at a high Vdsat (W 1 um, L 8 um, Vdsat 0.38 to 0.51 V). The specification builds
+the circuits on nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone, so the units and switches are now the standard PMOS.
+A standard PMOS at that Vdsat needs 1.40 V of Vsg at ss_m20C_1v62 and leaves iref at 0.22 V, below the 0.35 V that
+the bias sink needs, so the units are 4/4 at a lower Vdsat, and the switches are 1/0.15 per half unit for a low
+Vsg. At ss_m20C_1v62 iref sits at 0.379 V (trim_dac on 52b8e75). The units' noise matters little, because at zero
+trim no unit sits on a folding node.
 
 ## Figures
 
-These are schematic figures of the trim DAC from `signoff sim signoff/kethold.toml trim_dac --corner C` on commit
-ee7b9b9, each with its 8 fixed-seed mismatch samples (the row trim_step_error holds those at tt). The folding nodes
+These are schematic figures of the low-Vt first cut from `signoff sim signoff/kethold.toml trim_dac --corner C` on
+commit ee7b9b9, each with its 8 fixed-seed mismatch samples (the row trim_step_error holds those at tt). The folding nodes
 are held at 0.25 V and the reference is an ideal 10 uA.
 
 | Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
@@ -64,7 +57,11 @@ are held at 0.25 V and the reference is an ideal 10 uA.
 | full_scale_ua, most on one node | 53.4 | 53.3 | 53.5 | uA |
 | iref_v | 0.82 | 0.52 | 1.13 | V |
 
-The channel figures come from `signoff sim` runs of the trim_step, noise and cal benches on the same commit.
+The standard-PMOS cell of 52b8e75 gave at ss_m20C_1v62 (nominal) a step of 1.659 uA, step_error_max 0.0002,
+half_step 0.500, zero_trim_ua 5e-5 and full_scale_ua 53.1. The CI run holds its mismatch figures at tt.
+
+The channel figures below come from `signoff sim` runs of the trim_step, noise and cal benches on ee7b9b9, with
+the low-Vt cell and the first-cut OTA.
 trim_step and cal hold the extracted OTA core, and the noise runs use `--schematic` for the split by device. The
 one-sided trim current in the channel is 32 steps of trim_step's step_ua, and the OTA's sink on that side must
 carry it.
@@ -99,6 +96,9 @@ done is the offset rounded to whole steps, for offsets of 0, 0.25, 0.49, 0.51, 0
 either sign at each of its five step sizes (failures = 0).
 
 ## Folding nodes without standing current
+
+This section is about the first-cut OTA of c990b16. The quieter OTA sizes its sinks for no trim current at zero
+trim (`doc/notes/noise-quieter-ota.md`).
 
 At zero trim the earlier DAC put 13.3 uA on each folding node. Without it the folded branch carries the whole 250
 uA of the sink less the pair's 100 uA, 150 uA instead of 137 uA, and the output sources must carry 13 uA more. With
