@@ -191,3 +191,81 @@ Third round
        the two crossings with the boost window kept (``doc/notes/boost-margin-crossings.md``). The crossings
        rerun on the design of c990b16 gave 62.5 and 61.3 degrees there (``doc/crossings.md``).
      - ``boost_pm`` and ``boost_window`` at every corner, and ``make crossings`` (``doc/crossings.md``).
+
+Fourth round: the quieter OTA
+-----------------------------
+
+This round covers the change that brought the noise estimate under the stretch row: a 440 uA core with a
+1.5 pF capacitor across the outputs, aux_p at twice the current, Cs of 2.4 pF, bias levels from repeated
+units and a sign-magnitude trim DAC (``doc/notes/noise-quieter-ota.md``, ``doc/notes/trim-sign-magnitude.md``).
+Rows 17 to 19 are cases of the second round worked through the changed design, rows 20 to 23 were found by
+reading the landed channel, and rows 24 on come from a reviewer who had no part in the change and read the
+changed OTA against the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A full-scale sample sends the whole 440 uA tail into one folding node. If the trim puts its full
+       one-sided current (62 uA at ff_85C_1v98) on the same node, a sink of less than 502 uA turns that
+       side's cascode off and the output slews on the CMFB's time scale.
+     - high
+     - The sinks carry 520 uA per side, 18 uA over the tail and the full trim. One unit fewer than the 53
+       of the first resize, because without the trim's standing current the folded branch ran 13 uA above
+       the output sources and cost 1.5 dB of gain at 85 C and 1.62 V.
+     - ``settle`` and ``settle_20ns`` at every corner, ``ota_headroom`` and the rows at 85 C and 1.62 V.
+   * - 18
+     - A sign-magnitude trim searched on its magnitude truncates toward zero, and a decode of exactly c - 32
+       steps with the half-step element on top leaves every final level half a step off zero, so a channel
+       without offset ends half a step off.
+     - high
+     - The search keeps its offset-binary code and the DAC decodes it. A code c trims by c - 31.5 steps
+       during the search and c - 31 steps after done, monotonic across the sign change, with zero at code 31
+       and the half-step element on. That is the earlier DAC's function, so the model keeps its formula.
+     - ``trim_step_error`` over the codes 30 to 34 under mismatch, ``half_step``, ``trim_polarity``, and the
+       logic bench's cases of both signs around zero (1242 cases, failures = 0).
+   * - 19
+     - Twice the Cs was listed as lowering every thermal term. In the flip-around hold Cs sits in series with
+       the OTA input, so C_L hardly moves.
+     - medium
+     - Cs went from 1.2 to 2.4 pF for the sampled term alone, which the bottom-plate formula puts at 62 uV
+       against 87 uV at 27 C. The hold noise fell through the capacitor across the outputs instead.
+     - ``noise`` (stretch) at every corner, which prints the sampled and hold parts.
+   * - 20
+     - ota_gain_85C_1v62 passed by 0.2 dB, and the levels it depends on came from single small diodes and
+       replicas whose Vth sigma is 7 to 27 mV, a shift common to both sides that calibration cannot remove.
+       The gain bench servoed the outputs to vocm, while the clocked CMFB runs them 5 to 17 mV above it.
+     - medium
+     - The vfold replica is four units, the vbnc diode four units in series-parallel and the vbpc diodes four
+       and four units. The gain is taken as the least over vocm, vocm + 10 mV and vocm + 20 mV. New rows hold
+       both crossing rows over 4 fixed-seed mismatch samples. The headroom bench's DC solution now holds the
+       outputs at the transient's differential level, which mismatch otherwise moved by up to 0.3 V.
+     - ``ota_gain_85C_1v62_mismatch`` and ``ota_headroom_85C_1v62_mismatch``.
+   * - 21
+     - The boost window bounded aux_n's crossover by the folding-node pole, but aux_n holds the PMOS cascode
+       source, whose pole was never measured.
+     - low
+     - ``loop`` measures the srcp pole with the boost taken away and the hold loop open and bounds aux_n's
+       crossover by it.
+     - ``boost_window`` at every corner.
+   * - 22
+     - boost_pm was taken only at zero differential output, while the core cascodes come near triode at the
+       ends of the swing.
+     - low
+     - ``boost_loop`` takes each p-side loop at 0 and +-0.6 V differential and prints the least. The ends
+       cost 0.1 to 1 degree.
+     - ``boost_pm`` at every corner.
+   * - 23
+     - The noise bench's sampler differed from the channel's (s1e width, one square Cs, no wire loads), and it
+       read the sampled noise as kT / (Cs + Ca || Cb), where bottom-plate sampling freezes kT (Cs + Cb) / Cs^2
+       per side, 87 against 75 uV at 27 C for 1.2 pF.
+     - low
+     - The bench holds the channel's devices and loads in both phases, measures Cs and Cb in the deck and
+       computes the sampled part by the bottom-plate formula, which has its own test.
+     - ``noise`` at every corner, ``tests/test_noise.py``.

@@ -2,8 +2,8 @@
 
 The first-cut channel gave 291 to 369 uV of differential output noise against the 200 uV stretch row (estimates
 from .noise on the channel-true noise bench, schematic, `doc/notes/noise-bench.md`). The plan aims at 150 uV at
-tt_27C_1v80 and 169 uV at every corner. The OTA now meets the row at every corner with the extracted core, and
-misses the plan's aims.
+tt_27C_1v80 and 169 uV at every corner. The OTA now meets the row at every corner with the extracted core (162, 141 and 192 uV), and
+misses the plan's aims of 150 uV at tt and 169 uV at every corner.
 
 ## What the OTA is now
 
@@ -11,7 +11,7 @@ misses the plan's aims.
 |---|---|---|---|
 | tail | 20 units, 200 uA | 44 units, 440 uA | slew and gm for 20 ns into hold with the larger load |
 | input pair | 4 x 20/0.18 per side | 9 x 20/0.25 per side | gm about 2.7 mS; the longer pair has half the drain conductance |
-| sinks | 25 units per side | 53 units per side, 530 uA | whole tail plus the one-sided trim plus 30 uA |
+| sinks | 25 units per side | 52 units per side, 520 uA | whole tail plus the one-sided trim plus 18 uA |
 | NMOS cascodes | 15/0.3 | 36/0.3 | the replica's density at 310 uA |
 | PMOS cascodes | 30/0.18 | 100/0.18 | Vdsat near 0.1 V for the top of the swing at 1.62 V |
 | output sources | 13 x 3/0.5 per side | 31 x 4.5/0.5 per side | 310 uA at Vdsat 0.17 V |
@@ -20,30 +20,34 @@ misses the plan's aims.
 | Cs per side | 6 units, 1.2 pF | 12 units, 2.4 pF | the bottom-plate kT/C term falls from 87 to 62 uV at 27 C |
 
 The capacitor across the outputs counts twice for the differential mode and is cleared by the output reset in
-every sample phase, so it leaves the common-mode loop and the reset alone. Power at tt_27C_1v80 is 2.92 mW
+every sample phase, so it leaves the common-mode loop and the reset alone. Power at tt_27C_1v80 was 2.92 mW
 (`signoff sim signoff/kethold.toml record --corner tt_27C_1v80 --samples 0` on f286690, extracted core, with
-the offset-binary trim DAC of c990b16).
+the offset-binary trim DAC of c990b16), and the CI run's figure is in the datasheet.
 
 ## Where the noise goes
 
-The split is from `signoff sim signoff/kethold.toml noise --corner CORNER` on f286690 with the extracted core,
-whose devices the bench groups by their gate nets. The trim DAC is still the offset-binary one there. Every
-figure is an estimate from .noise, and the sampled part is the bottom-plate formula.
+The split is from `signoff sim signoff/kethold.toml noise --corner CORNER` on cae2b29 with the extracted core,
+whose devices the bench groups by their gate nets. Every figure is an estimate from .noise, and the sampled part
+is the bottom-plate formula. The switches' and the 50 ohm source's lines are their shares of both .noise runs,
+so they overlap the sampled line.
 
 | Group | Budget at 27 C | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|
 | sampled (bottom-plate kT/C) | 75 uV | 62 uV | 53 uV | 73 uV |
 | input pair | 60 uV | 43 uV | 37 uV | 51 uV |
-| core sinks | 80 uV | 105 uV | 92 uV | 120 uV |
-| aux amplifiers | 40 uV | 86 uV | 74 uV | 106 uV |
-| output sources and cascodes | 40 uV | 48 uV | 41 uV | 57 uV |
-| trim DAC | 10 uV | 10 uV | 9 uV | 12 uV |
-| switches in hold, 50 ohm source | 25 uV | in the sampled part and the rest |  |  |
-| total | 140 uV | 163 uV | 142 uV | 193 uV |
+| core sinks | 80 uV | 104 uV | 92 uV | 119 uV |
+| aux amplifiers | 40 uV | 86 uV | 73 uV | 106 uV |
+| output sources and cascodes | 40 uV | 49 uV | 41 uV | 58 uV |
+| trim DAC at zero trim | 10 uV | 0.15 uV | 0.14 uV | 0.17 uV |
+| switches, both phases | | 55 uV | 47 uV | 65 uV |
+| 50 ohm source | | 33 uV | 28 uV | 37 uV |
+| total | 140 uV | 162 uV | 141 uV | 192 uV |
 
-The hold part is 151, 131 and 179 uV. Of the hold power 11 to 15 % lies below 1 MHz, and the devices' 1/f
+The hold part is 150, 130 and 177 uV. Of the hold power 11 to 15 % lies below 1 MHz, and the devices' 1/f
 terms are 28 to 39 % of it, so flicker noise of the NMOS devices reaches well above 1 MHz. The sinks and the
-aux amplifiers are still over their budget lines, and the ff corner is 1.18 times tt.
+aux amplifiers are still over their budget lines, and the ff corner is 1.18 times tt. The trim DAC puts no
+current on the folding nodes at zero trim. With 10 steps on one node the first-cut OTA saw 13.8 uV from it at
+tt (`doc/notes/trim-sign-magnitude.md`), which the quieter OTA's pair of twice the gm should about halve.
 
 ## How the levers came out
 
