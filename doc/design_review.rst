@@ -252,14 +252,16 @@ changed OTA against the specification and the plan.
        source, whose pole was never measured.
      - low
      - ``loop`` measures the srcp pole with the boost taken away and the hold loop open and bounds aux_n's
-       crossover by it.
+       crossover by it. At tt_27C_1v80 the pole is at 1661 MHz against an aux_n crossover of 208 MHz (loop on
+       3ba2e8a, extracted core).
      - ``boost_window`` at every corner.
    * - 22
      - boost_pm was taken only at zero differential output, while the core cascodes come near triode at the
        ends of the swing.
      - low
      - ``boost_loop`` takes each p-side loop at 0 and +-0.6 V differential and prints the least. The ends
-       cost 0.1 to 1 degree.
+       cost under 1 degree, and the least margin is 67.3 degrees at ff_85C_1v98 (boost_loop on ec3bfca,
+       extracted core).
      - ``boost_pm`` at every corner.
    * - 23
      - The noise bench's sampler differed from the channel's (s1e width, one square Cs, no wire loads), and it

@@ -2,16 +2,16 @@
 
 kethold is a self-calibrating 10 MS/s fully differential sample-and-hold for SKY130. It is the front end of each
 receive channel's ADC on a wearable ultrasound patch. It takes 1.2 Vpp differential through 50 ohm, samples it
-on 1.2 pF per side with bootstrapped switches and bottom-plate sampling, and flips the sampling capacitors around
+on 2.4 pF per side with bootstrapped switches and bottom-plate sampling, and flips the sampling capacitors around
 a gain-boosted folded-cascode OTA, so the held sample settles to 11 bits within one 49 ns hold phase into 1 pF per
 output. At enable the channel trims its own offset. The OTA runs open loop with its inputs shorted, a StrongARM
-comparator reads the sign of its integrated output, and a successive-approximation search sets a 6-bit current trim
+comparator reads the sign of its integrated output, and a successive-approximation search sets a 6-bit sign-magnitude current trim
 at the folding nodes. The supply is 1.62 to 1.98 V and the temperature -20 to 85 C.
 
 ## Block diagram
 
 ```
-             50 ohm                                 Cs 1.2 pF
+             50 ohm                                 Cs 2.4 pF
   inp ──/\/\──► bootstrap (s1) ──┬── cin ──┤├── sump ──► ota ──► outp ──┬── 1 pF load
                                  │                     │                 ├── rst (bootstrap) to outn
                                  │                     └── s1e ── vcmi   ├── cmfb ──► ctrl of the ota
@@ -19,9 +19,9 @@ at the folding nodes. The supply is 1.62 to 1.98 V and the temperature -20 to 85
                                                                          └── comparator ──► cmp
   inn ── the same, mirrored, onto sumn and outn
 
-  ota = ota_core + 2 aux_p + 2 aux_n        foldp, foldn ◄── trim_dac ◄── trim[5:0], half
+  ota = ota_core + 2 aux_p + 2 aux_n + Cx   foldp, foldn ◄── trim_dac ◄── trim[5:0], half
   clk ──► clkgen ──► s1 s1e s2 rst cm1 cm2   clk, en, cmp ──► cal_sar ──► trim, half, cal, ores, strobe, done
-  ibias ──► bias ──► OTA and aux biases, vfold, vsrc, vbctrl, vcmi (0.15 V), buffered vocm on the vcm pin
+  ibias ──► bias ──► OTA and aux biases, vfold, vsrc, vbctrl, vcmi (0.1 V), buffered vocm on the vcm pin
 ```
 
 Every leaf is one hand-written SPICE subcircuit in `cells/` (the trim DAC and the phase generator are typed out by
