@@ -260,7 +260,7 @@ changed OTA against the specification and the plan.
        ends of the swing.
      - low
      - ``boost_loop`` takes each p-side loop at 0 and +-0.6 V differential and prints the least. The ends
-       cost under 1 degree, and the least margin is 67.3 degrees at ff_85C_1v98 (boost_loop on ec3bfca,
+       cost under 1 degree, and the least margin is 67.4 degrees at ff_85C_1v98 (boost_loop on 9972911,
        extracted core).
      - ``boost_pm`` at every corner.
    * - 23
