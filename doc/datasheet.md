@@ -27,10 +27,11 @@ with the half-step element on) and done (output, calibration finished).
 
 ## Operation
 
-While clk is high the bootstrapped input switches track the input onto 1.2 pF per side, the bottom plates sit at
-vcmi (about 0.15 V), and the OTA outputs are shorted together. s1e opens about 0.3 to 0.8 ns before the input
+While clk is high the bootstrapped input switches track the input onto 2.4 pF per side, the bottom plates sit at
+vcmi (about 0.1 V), and the OTA outputs are shorted together. s1e opens about 0.3 to 0.8 ns before the input
 switches, so the sample is taken by a switch at a fixed voltage. While clk is low the sampling capacitors flip
-onto the outputs, and the gain-boosted folded-cascode OTA settles the held sample. The gain is one whatever the
+onto the outputs, and the gain-boosted folded-cascode OTA settles the held sample. A 1.5 pF capacitor across
+the OTA outputs limits the noise of the differential mode, and the output reset clears it in every sample phase. The gain is one whatever the
 capacitor ratio. A switched-capacitor CMFB keeps the output common mode at vdd/2.
 
 When en rises the logic holds the channel in calibration. The OTA inputs stay at vcmi with no feedback. For each
@@ -83,9 +84,10 @@ With the tone on through calibration, the whole channel at tt_27C_1v80 (the typ 
 before trim and 0.006 to 0.43 mV after, over the 24 mismatch samples. Without mismatch the search ends on code 31,
 zero trim, at every corner, with the OTA offset under 0.2 uV.
 
-The noise figure is an estimate from two .noise runs (the charge sampled on Cs and the output noise in hold, with
-the switches as their on-state devices), because ngspice has no periodic noise analysis. Its stretch limit is
-missed at every corner. The aux amplifiers and the core's sinks give most of it (doc/notes/noise-aux-ff.md).
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The hold part comes from a
+.noise run of the channel in hold, with the switches as their on-state devices, and the sampled part from the
+charge that bottom-plate sampling freezes on Cs, kT (Cs + Cb) / Cs^2 per side with Cs and Cb measured in the
+deck. The core's sinks and the aux amplifiers give most of it (doc/notes/noise-quieter-ota.md).
 
 ![Spectrum of the 64 held samples of the typ bench after calibration, CI run of 292f019, extracted OTA core](typ_spectrum.png)
 
