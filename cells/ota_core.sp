@@ -68,7 +68,7 @@ XMinn8 foldn inn tail tail sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=
 XMinn9 foldn inn tail tail sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMinp1
 
 * sinks, 52 units of the vbn reference per side
-XMsinkp1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the vbn reference, 520 uA per side covers the whole tail, the one-sided trim of up to 62 uA and 18 uA so a full-scale step keeps the cascode on
+XMsinkp1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the vbn reference, 520 uA per side covers the whole tail and the one-sided trim of up to 62 uA with 18 uA to spare on nominal devices
 XMsinkp2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkp3 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 XMsinkp4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
