@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn. Each reviewer worked concrete cases through it at the
 worst corner, with real loads, and reported only faults that could be shown. The plan was fixed after each
 round, and no requirement was eased. The table keeps what was found, how it was fixed, and which bench or
-run now covers it. A second round read the fixed plan against the specification, and a third round read the
-first whole channel and its results.
+run now covers it. A second round read the fixed plan against the specification, a third round read the
+first whole channel and its results, and a fourth the change to a quieter OTA.
 
 First round
 -----------
@@ -271,3 +271,54 @@ changed OTA against the specification and the plan.
      - The bench holds the channel's devices and loads in both phases, measures Cs and Cb in the deck and
        computes the sampled part by the bottom-plate formula, which has its own test.
      - ``noise`` at every corner, ``tests/test_noise.py``.
+   * - 24
+     - Settling 20 ns into hold after the -0.6 to +0.6 V step read 0.6035 mV at ss_m20C_1v62 with the
+       extracted core, against 0.6 mV. Linear settling takes about 1.84 ns, because the load per side grew
+       about 3.5 times and gm about 1.9 times. The tail replica (8/0.18 with its gate on vss) no longer
+       matches the 20/0.25 pair, so the tail runs at 399 uA instead of 440 uA at ss.
+     - high
+     - The CMFB's sensing and refresh capacitors had grown to 500 and 250 fF and loaded each output. They are
+       back at 200 and 100 fF, and the error is 0.320 mV at ss on the extracted core (settle on cae2b29). The
+       replica is not changed, because a tail at its full 440 uA at every corner would lift the power at tt
+       over the 3 mW that the plan allows (2.99 mW now).
+     - ``settle_20ns`` at every corner.
+   * - 25
+     - At 85 C and 1.62 V on slow devices the core NMOS cascode keeps about 6 mV of Vds - Vdsat at an output
+       of 0.51 V. The vbnc diode's upper series units sit above vss, so their body effect raised vbnc by 31
+       mV and vfold by 26 mV against a single 0.42/1 diode, and over 8 mismatch samples vfold spreads from
+       0.297 to 0.375 V and the gain from 67 to 90 dB (schematic).
+     - high
+     - Not fixed. The diode should keep its L of 1 um in parallel units at a larger feed current, with vfold
+       re-centred between the sinks and the NMOS cascode, and the aux_p offset made smaller. The power at tt
+       has no room for the feed current in this change.
+     - ``ota_gain_85C_1v62_mismatch``, open in ``signoff/pending``, and ``doc/notes/ota-crossing-mismatch.md``.
+   * - 26
+     - ``loop`` and ``boost_loop`` build the OTA from its parts and lacked the capacitor across the outputs,
+       so the hold loop crossed at 211 MHz instead of 83 MHz and the boost window read 1.01 to 1.05. The noise
+       bench held the CMFB capacitors of the cell before its change.
+     - medium
+     - Both loop benches carry the capacitor, and the CMFB is back at the capacitors that the noise bench
+       holds. The boost window is 2.38 at tt_27C_1v80 (loop on 3ba2e8a, extracted core).
+     - ``hold_pm``, ``boost_window`` and ``boost_pm`` at every corner, and ``noise``.
+   * - 27
+     - The sink's comment said that a full-scale step keeps the cascode on. With the whole tail and 58 uA of
+       trim on one side the cascode keeps 25 to 29 uA on nominal devices but 0 to 45 uA over 8 mismatch
+       samples at tt, because the sink-to-tail ratio spreads by about 3 %.
+     - low
+     - The comment now claims the spare current on nominal devices only. With 49 sinks per side and the full
+       trim on one side the error 20 ns into hold was 0.085 mV at tt, so a cascode that runs dry for a few ns
+       at the start of hold did no measurable harm there. Sizing the spare current to three sigma of the
+       ratio was not done.
+     - ``settle`` and ``settle_20ns`` at every corner.
+
+What the reviewer worked through and found sound, from its own runs on a copy of the changed cells: headroom at
++-0.3 V per side (72.6 mV least at ss_m20C_1v62, 46 mV at ff with 85 C and 1.62 V in the tail replica, which was
+in triode at ff and 1.98 V before the change too), the summing-node dip at the start of hold, power (2.92 mW on
+the schematic at tt), SFDR and held error at tt, the boost windows with the capacitor in the loop, the CMFB with
+the larger ctrl load, start-up of the bias with the series diodes (1.20 us at ss and 1.10 us at ff, schematic),
+the calibration's integration gain worked by hand (about 300, so the comparator's 10 mV refers to about 0.03 mV),
+and the noise row at ff on the schematic (195.1 uV). It did not check calibration with mismatch, the trim DAC,
+start-up on the extracted core, the 20 MS/s rows other than settling, the record at ss and ff, noise at tt and
+ss, or the layout. It read the cells before the sinks went from 53 to 52 and the CMFB capacitors back to 200
+and 100 fF, so its figures are of that earlier state. The review ran after the core was first redrawn for the
+new sizes, and the redraw for the wider PMOS cascodes and the 52 sinks came after it.
