@@ -128,26 +128,25 @@ record (doc/notes/model-sample-instant.md).
 
 The sign-off corners pair the slow devices with 1.62 V and -20 C and the fast ones with 1.98 V and 85 C.
 `make crossings` runs each block's shortest bench at the other pairings of supply, temperature, process and
-passives, and `doc/crossings.md` holds its table, from a run on commit 292f019 with the extracted OTA core.
-Every row held at every crossing. The closest are the OTA's gain at 85 C and 1.62 V (80.2 dB on slow and on fast
-devices, against 80 dB), its headroom at ss_m20C_1v62 with the passives low (50.6 mV against 50 mV) and the
-gain-boost margin there (61.3 degrees against 60). The gain and headroom at 85 C and 1.62 V were missed before
-aux_p got a cascode gate of its own and the bias block new cascode levels (doc/notes/ota-hot-low-supply.md).
-They are also rows of the channel's configuration, so CI holds them on every run.
+passives, and `doc/crossings.md` holds its table. That table is from a run on commit c990b16, the first-cut OTA,
+and `make crossings` has not been run on the quieter OTA. The pairing of 85 C with 1.62 V, where the first cut
+ran short of headroom, is held in every CI run by the rows at 85 C and 1.62 V on slow and fast devices, nominal
+and over 4 mismatch samples. The gain over mismatch there is open (doc/notes/ota-crossing-mismatch.md).
 
 ## Waveforms
 
-These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-24, on commit 292f019, the design of the CI run,
+These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-25, on commit d1f1de8, whose cells are those of
+the CI run,
 with the extracted OTA core, made by `scripts/datasheet_plots.py` from the run folders of the settle, loop, cal
 and record benches.
 
 The settling transient shows the differential output through the hold phase after the -0.6 to +0.6 V step,
-with the 0.6 mV band and the read point 40 ns into hold.
+with the 0.6 mV band and the read point 40 ns into hold. The run read 0.082 mV 20 ns into hold.
 
 ![Settling transient, settle bench](settle_transient.png)
 
-The hold loop crosses 0 dB at 139 MHz with 83.6 degrees of phase margin. The bend near 250 to 300 MHz is the
-gain-boost doublet, and the folding-node pole sits near 2.4 GHz.
+The hold loop crosses 0 dB at 88 MHz with 85.8 degrees of phase margin. The gain-boost loops cross near 210 MHz,
+and the folding-node pole sits near 1.75 GHz.
 
 ![Hold-loop gain, loop bench](hold_loop_bode.png)
 
@@ -157,16 +156,16 @@ which with the half-step element on is exact zero trim.
 
 ![Calibration trace, cal bench](cal_trace.png)
 
-The record bench in that run gave the same figures as in the CI run at this corner: 0.081 mV rms against an
-ideal sample-and-hold and 88.6 dB of SFDR.
+The record bench in that run gave 0.081 mV rms against an ideal sample-and-hold and 89.4 dB of SFDR.
 
 ![Spectrum of the 64 held samples, record bench](record_spectrum.png)
 
 ## Area
 
-Only the OTA core is drawn so far: 25.07 by 42.62 um, 1,068 um2 (ota_core.area_um2 of `signoff run
-signoff/ota_core.toml` in the CI run of 292f019), with 246 fF of extracted wiring capacitance. The rest is an estimate.
-Counted from the netlists by `scripts/area.py`, the channel holds 918 transistors with 1,070 um2 of gate area and
-6,211 um2 of MIM capacitance. The plan's estimate with wiring is about 0.018 mm2.
+Only the OTA core is drawn so far: 44.38 by 53.13 um, 2,358 um2 (ota_core.area_um2 of `signoff run
+signoff/ota_core.toml`, CI run of 94b8b27). The rest is an estimate. Counted from the netlists by
+`scripts/area.py`, the channel holds 1,060 transistors with 1,985 um2 of gate area and 8,166 um2 of MIM
+capacitance, of which the two Cs banks of 2.4 pF take about 2,330 um2 and the 1.5 pF across the OTA outputs
+751 um2.
 
 ![The drawn OTA core](ota_core_layout.png)
