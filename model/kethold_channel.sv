@@ -51,11 +51,42 @@ module kethold_channel (
   endfunction
 
   // sampling and hold
-  initial vout = 0.0;
+  // The sampling instant can come before the falling edge (a larger Cs puts it 0.1 ns early), and a
+  // negative delay cannot be waited for, so the input's recent values are kept and read back.
+  localparam int HISTORY = 4096;
+  real    past_v[HISTORY];
+  realtime past_t[HISTORY];
+  int     newest = 0;
+
+  initial begin
+    vout = 0.0;
+    for (int k = 0; k < HISTORY; k++) begin
+      past_v[k] = 0.0;
+      past_t[k] = 0.0;
+    end
+  end
+
+  always @(vin) begin
+    newest = (newest + 1) % HISTORY;
+    past_v[newest] = vin;
+    past_t[newest] = $realtime;
+  end
+
+  function automatic real vin_at(input realtime when);
+    int k;
+    k = newest;
+    for (int n = 0; n < HISTORY - 1 && past_t[k] > when; n++)
+      k = (k + HISTORY - 1) % HISTORY;
+    return past_v[k];
+  endfunction
 
   always @(negedge clk) begin
     if (!cal) begin
-      #(sample_delay_ns) held_input = vin;
+      if (sample_delay_ns >= 0.0) begin
+        #(sample_delay_ns) held_input = vin;
+      end else begin
+        held_input = vin_at($realtime + sample_delay_ns);
+      end
       vout = held_output(held_input);
     end
   end

@@ -152,7 +152,8 @@ def expected(edges, parameters):
     return gain * x + parameters["a3"] * x ** 3 + parameters["offset_mv"] * 1e-3 / parameters["beta"]
 
 
-@pytest.mark.parametrize("changes", [{}, {"offset_mv": -2.0, "a3": -0.02}, {"sample_delay_ns": 0.1}])
+@pytest.mark.parametrize("changes", [{}, {"offset_mv": -2.0, "a3": -0.02}, {"sample_delay_ns": 0.1},
+                                     {"sample_delay_ns": -0.3}])
 def test_model_holds_its_equation(compiled, changes):
     vvp, folder = compiled
     parameters = KNOWN | changes

@@ -3,8 +3,9 @@
 The rows ota_gain_85C_1v62 and ota_headroom_85C_1v62 hold nominal devices. Their levels come from bias diodes
 and replicas whose shift is common to both sides, and from the aux amplifiers' own offsets, none of which
 calibration removes, so the rows ota_gain_85C_1v62_mismatch and ota_headroom_85C_1v62_mismatch hold the same
-figures over 4 fixed-seed mismatch samples. The headroom row is met (60.4 mV least at ss_m20C_1v62, cm_loop on
-3ba2e8a with 53 sinks). The gain row is missed at ss_m20C_1v62 on sample 4.
+figures over 4 fixed-seed mismatch samples. Both are missed. The gain row misses at ss_m20C_1v62 on sample 4.
+The headroom row misses at ff_85C_1v98 on samples 1 and 2 (45.6 and 47.5 mV in a core sink, CI run of 94b8b27),
+where a run with 53 sinks on 3ba2e8a gave 55.7 mV least, and it holds at ss_m20C_1v62 (57.0 mV least).
 
 ## Attempts
 
@@ -23,7 +24,14 @@ sigma for its 12/0.18 pair with 3/0.5 sinks and an 18.4/0.25 mirror. A folding n
 from the sinks at the bottom of the swing, and the margin there is about 70 mV at 85 C and 1.62 V on slow
 devices.
 
+A reading of the changed OTA found a second cause. The vbnc diode is four 0.42/1 units, two in series twice in
+parallel, and the upper units sit above vss, so their body effect raised vbnc by 31 mV and vfold by 26 mV against
+a single 0.42/1 diode at ss_m20C_1v62 with 85 C and 1.62 V. That leaves the core NMOS cascode about 6 mV at an
+output of 0.51 V on nominal devices, and over 8 mismatch samples vfold spread from 0.297 to 0.375 V (schematic).
+
 ## What is left
 
-The next lever is the aux_p offset: a larger input pair and larger sinks and mirror at the same densities, for
-about half the sigma at twice the area, with the compensation kept for the same crossover. It was not tried.
+The next levers are the vbnc diode as parallel units of L = 1 um at a larger feed current, with vfold re-centred
+between the sinks and the NMOS cascode, and a smaller aux_p offset: a larger input pair and larger sinks and
+mirror at the same densities, for about half the sigma at twice the area, with the compensation kept for the
+same crossover. Neither was tried, and the feed current needs room in the 3 mW that the power at tt may take.
