@@ -3,7 +3,7 @@
 kethold is a 10 MS/s fully differential sample-and-hold with start-up offset calibration, for the ADC of one
 receive channel of a wearable ultrasound patch, on SKY130. This sheet describes the transistor design with its
 OTA core drawn. Unless a paragraph says otherwise, every figure comes from `signoff run signoff/kethold.toml` in
-the CI run of commit 292f019 (47.6 minutes for the whole of CI on 8 cores). Figures of benches that hold the OTA
+the CI run of commit 94b8b27 (59.8 minutes for the whole of CI on 8 cores). Figures of benches that hold the OTA
 core are from its extracted netlist, with every other block as its schematic with junction areas and estimated
 wire loads. The trim DAC, comparator, switch and vocm buffer figures are from the schematic alone. The
 behavioural model's figures come from the model bench of the same run, with its parameters simulated at each
@@ -49,47 +49,47 @@ en, 5.29 us after it in the cal bench at ss_m20C_1v62.
 
 | Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit | View |
 |---|---|---|---|---|---|---|
-| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0002 | 0.0020 | under 0.0001 | mV | extracted core |
-| OTA DC gain, least over +-0.3 V per side | at least 80 | 90.1 | 88.5 | 88.2 | dB | extracted core |
-| Hold-loop phase margin | at least 60 | 83.6 | 83.7 | 83.1 | deg | extracted core |
-| Hold-loop crossover | | 139 | 136 | 140 | MHz | extracted core |
-| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 293, 241 | 287, 226 | 287, 253 | MHz | extracted core |
-| Folding-node pole without the boost | | 2,450 | 2,510 | 2,390 | MHz | extracted core |
-| Gain-boost loop phase margin, worse loop | at least 60 | 63.2 | 65.6 | 62.0 | deg | extracted core |
-| CMFB loop phase margin | at least 60 | 88.3 | 88.5 | 88.3 | deg | extracted core |
-| vocm buffer loop phase margin | at least 60 | 76.6 | 70.8 | 86.7 | deg | schematic |
-| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 88.6 | 85.8 | 83.8 | dB | extracted core |
-| Held-sample error against an ideal sample-and-hold | at most 1 | 0.081 | 0.086 | 0.111 | mV rms | extracted core |
-| Sampling instant after the falling clock edge, fitted | | 0.135 | 0.218 | 0.091 | ns | extracted core |
-| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.38 | 0.22 | 0.37 | mV | extracted core |
+| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | under 0.0001 | 0.0002 | 0.0013 | mV | extracted core |
+| Settling error 20 ns into the hold, the same step | at most 0.6 | 0.082 | 0.320 | 0.032 | mV | extracted core |
+| OTA DC gain, least over +-0.3 V per side | at least 80 | 92.5 | 92.7 | 87.8 | dB | extracted core |
+| OTA DC gain at 85 C and 1.62 V, nominal devices | at least 80 | | 81.2 | 81.5 | dB | extracted core |
+| Hold-loop phase margin | at least 60 | 85.8 | 86.0 | 85.4 | deg | extracted core |
+| Hold-loop crossover | | 87.7 | 85.2 | 89.5 | MHz | extracted core |
+| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 212, 209 | 211, 202 | 206, 209 | MHz | extracted core |
+| Folding-node and PMOS cascode-source poles without the boost | | 1,753, 1,641 | 1,558, 1,480 | 1,815, 1,673 | MHz | extracted core |
+| Gain-boost loop phase margin, worse loop over the swing | at least 60 | 67.7 | 69.1 | 67.4 | deg | extracted core |
+| CMFB loop phase margin | at least 60 | 85.5 | 86.3 | 85.3 | deg | extracted core |
+| vocm buffer loop phase margin | at least 60 | 76.7 | 70.9 | 86.7 | deg | schematic |
+| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 89.4 | 84.3 | 87.1 | dB | extracted core |
+| Held-sample error against an ideal sample-and-hold | at most 1 | 0.081 | 0.114 | 0.090 | mV rms | extracted core |
+| Sampling instant after the falling clock edge, fitted | | -0.097 | -0.054 | -0.122 | ns | extracted core |
+| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.33 | 0.26 | 0.41 | mV | extracted core |
 | Calibration time from en | at most 10 | 5.29 | 5.29 | 5.29 | us | extracted core |
-| Trim step at the OTA input | at most 0.8 | 0.65 | 0.55 | 0.76 | mV | extracted core |
-| Running output common mode against vdd/2 | at most 25 | 3.1 | 3.8 | 8.8 | mV | extracted core |
-| vocm against vdd/2 | at most 25 | 0.32 | 0.95 | 0.13 | mV | extracted core |
-| Least Vds - Vdsat in the OTA, in hold | at least 50 | 64.2 | 50.6 | 78.4 | mV | extracted core |
-| Power at 10 MS/s | at most 5 (tt) | 1.64 | 1.38 | 2.02 | mW | extracted core |
-| Output noise, estimate (stretch) | at most 200 | 297 | 252 | 362 | uV rms | extracted core |
-| Start-up after a 1 us supply ramp | at most 2 | 1.10 | 1.20 | 1.10 | us | extracted core |
-| Model against the transistors, rms over the 64-sample record | at most 1 | 0.178 | 0.224 | 0.211 | mV | model and extracted core |
-| SNDR of the model, 4096 points (stretch) | at least 60 | 63.2 | 64.6 | 61.4 | dB | model |
+| Trim step at the OTA input | at most 0.8 | 0.60 | 0.51 | 0.69 | mV | extracted core |
+| Running output common mode against vdd/2 | at most 25 | 10.0 | 3.6 | 15.2 | mV | extracted core |
+| vocm against vdd/2 | at most 25 | 0.31 | 0.93 | 0.10 | mV | extracted core |
+| Least Vds - Vdsat in the OTA, in hold | at least 50 | 101.4 | 72.4 | 102.3 | mV | extracted core |
+| Power at 10 MS/s | at most 5 (tt) | 2.99 | 2.55 | 3.55 | mW | extracted core |
+| Output noise, estimate (stretch) | at most 200 | 162 | 141 | 192 | uV rms | extracted core |
+| Start-up after a 1 us supply ramp | at most 2 | 1.30 | 1.40 | 1.30 | us | extracted core |
 
-The limits without a source in the specification (the boost window, common-mode levels, headroom, trim step and
-vocm margin) are the project's own rows. The gain-boost crossovers lie between the hold loop's crossover and the
-folding-node pole at every corner, at least 1.66 times the former (row boost_window) and more than 8 times below
-the latter. The settling error is read from two values that the bench resolves to 0.1 uV, so the ff figure
-means that they agreed to that resolution. SFDR over 4 mismatch samples at tt_27C_1v80 was 88.7 to 95.4 dB.
+The limits without a source in the specification (the boost window, common-mode levels, headroom, trim step,
+settling 20 ns into the hold and vocm margin) are the project's own rows. The gain-boost crossovers lie between
+the hold loop's crossover and the poles of the nodes that their loops hold at every corner, at least 2.30 times
+the former (row boost_window). The settling error is read from two values that the bench resolves to 0.1 uV.
+SFDR over 4 mismatch samples at tt_27C_1v80 was 85.3 to 90.4 dB. At 85 C and 1.62 V over 4 mismatch samples the
+OTA's gain fell to 77.8 dB and its headroom to 45.6 mV, both open (doc/notes/ota-crossing-mismatch.md).
 
 With the tone on through calibration, the whole channel at tt_27C_1v80 (the typ bench) holds its 64 samples within
-0.092 mV rms of an ideal sample-and-hold, with 87.1 dB of SFDR. The channel's output offset was 0.56 to 9.1 mV
-before trim and 0.006 to 0.43 mV after, over the 24 mismatch samples. Without mismatch the search ends on code 31,
-zero trim, at every corner, with the OTA offset under 0.2 uV.
+0.132 mV rms of an ideal sample-and-hold, with 84.2 dB of SFDR. The channel's output offset was 1.29 to 8.67 mV before trim and 0.017 to
+0.49 mV after, over the 24 mismatch samples.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The hold part comes from a
 .noise run of the channel in hold, with the switches as their on-state devices, and the sampled part from the
 charge that bottom-plate sampling freezes on Cs, kT (Cs + Cb) / Cs^2 per side with Cs and Cb measured in the
 deck. The core's sinks and the aux amplifiers give most of it (doc/notes/noise-quieter-ota.md).
 
-![Spectrum of the 64 held samples of the typ bench after calibration, CI run of 292f019, extracted OTA core](typ_spectrum.png)
+![Spectrum of the 64 held samples of the typ bench after calibration, CI run of 94b8b27, extracted OTA core](typ_spectrum.png)
 
 ## Behavioural model
 
