@@ -52,3 +52,34 @@ The model bench adds one run a corner. Each simulates the sampler, ota_gain, set
 the transistor record and the model. It took 11 to 16 minutes of CPU over the three corners and one rerun at tt,
 with four developers sharing the machine, most of it in the record (7.5 to 9 minutes) and the settle deck (2.5 to
 3.5 minutes).
+
+## The quieter OTA
+
+The whole CI run on a clean clone of 94b8b27, with the quieter OTA, the sign-magnitude trim DAC, the crossing
+rows over mismatch and the 20 ns settling row, took 3,587 s (59.8 minutes) on 8 cores with an empty HOME, against
+47.6 minutes for 292f019. That is a quarter longer, over the tenth that this change was allowed. `time -v` around
+`.ci/run` counted 25,958 s of CPU (433 CPU minutes) for the whole run. The table is read from the run folders of
+`signoff run signoff/kethold.toml` (from each run's deck to its last file, with up to eight runs sharing the
+eight cores, so a run's wall time is close to its CPU time).
+
+| Bench | Runs | Minutes a run | Longest | Minutes |
+|---|---|---|---|---|
+| cal | 27 | 6.1 | 7.5 | 165 |
+| cm_loop | 13 | 5.8 | 6.4 | 75 |
+| record | 7 | 9.5 | 11.9 | 67 |
+| model | 3 | 12.9 | 13.6 | 39 |
+| loop | 3 | 8.1 | 8.7 | 24 |
+| startup | 3 | 7.7 | 7.8 | 23 |
+| typ | 1 | 15.6 | 15.6 | 16 |
+| settle | 3 | 3.2 | 3.6 | 10 |
+| ota_gain | 13 | 0.3 | 0.8 | 4 |
+| sampler | 3 | 0.8 | 0.8 | 2 |
+| the rest (trim_dac, flow, noise, boost_loop, trim_step, comparator, vocm_loop, logic, cosim_smoke) | 33 | | 1.4 | 5 |
+| total | | | | 430 |
+
+The planted faults of the channel took under a minute, and `signoff run signoff/ota_core.toml` about a minute.
+Most of the growth is the eight new cm_loop runs of the headroom row over mismatch at 85 C and 1.62 V (about 46
+CPU minutes), and the larger core in every transient: a record run takes 9.5 minutes against about 8, and a loop
+run 8.1 against about 4. The calibration bench is cheaper than the 248 minutes of the earlier note, because it
+runs at the 1 ns step ceiling. On a 2-core machine this run would take about 3.6 hours, over its 120-minute
+limit, so the benches must get cheaper before the project moves to one.
