@@ -43,8 +43,8 @@ extracted netlist:
 
 The time constant comes from the settle deck rather than the loop deck because it costs about 1.5 minutes of CPU
 against 5 to 6, and a fit of the settling tail is what the model's exponential stands for. The loop deck's
-crossover gives much the same figure: 139 MHz at tt in the CI run of commit 292f019 is 1.15 ns, against 1.08 ns
-from the settle fit. Note that with 47 ns of hold and a time constant near 1.1 ns the settling term is below 1e-18 of x, so tau only matters for a hold
+crossover gives a similar figure: 88 MHz at tt in the CI run of commit 94b8b27 is 1.8 ns. Note that with 47 ns
+of hold and a time constant under 2 ns the settling term is below 1e-10 of x, so tau only matters for a hold
 that is much shorter. At nominal the circuit is symmetric and the OTA offset at zero trim is a few nV.
 
 The sampling instant is not fitted to the record that the model is compared with. The sampler bench gives it 13
@@ -103,4 +103,6 @@ Every model parameter must be given, and the bench stops otherwise. The options 
 bin/points of 10 MS/s), amplitude_v (differential peak, 0.6 by default), noise (0 turns n off), search (0 keeps
 en low, so the code stays at zero trim) and start_ns (the first falling edge recorded). The input is only
 evaluated on a 1 ps grid from 0.5 ns before to 2 ns after each falling edge, because a continuous update would
-cost millions of events a sample, so sample_delay_ns must lie in that window.
+cost millions of events a sample, so sample_delay_ns must lie in that window. The instant can lie before the
+falling edge (the quieter channel samples about 0.1 ns early), and the model then reads the input's value at that
+instant from the values it has kept, because a negative delay cannot be waited for.
