@@ -101,28 +101,29 @@ with the DC gain A, feedback factor beta, time constant tau, hold time t_h, thir
 v_res and noise n, and it answers the calibration logic's strobes so that `rtl/cal_sar.sv` runs its search against
 it. The model bench simulates the sampler, ota_gain, settle, trim_step and noise decks and the transistor record at
 the corner, takes the parameters from them, and compares the model's 64 held samples with the transistors'
-(doc/model.md). These are its figures in the CI run.
+(doc/model.md). These are its figures from `signoff sim` runs of the model bench at each corner on 48e56b2, not
+from the CI run, in which the bench gave no value (see the README's results).
 
 | Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
 |---|---|---|---|---|
-| Model against the transistors, rms | 0.178 | 0.224 | 0.211 | mV |
-| SNDR of the model, 4096 points, noise on | 63.2 | 64.6 | 61.4 | dB |
-| SFDR of the model | 87.6 | 89.0 | 85.9 | dB |
-| ENOB of the model | 10.20 | 10.44 | 9.91 | bit |
-| gain_db (ota_gain) | 90.14 | 88.46 | 88.19 | dB |
-| beta (sampler) | 0.9106 | 0.9109 | 0.9102 | |
-| tau_ns (settle) | 1.077 | 1.077 | 1.066 | ns |
-| trim_step_mv (trim_step) | 0.645 | 0.550 | 0.763 | mV |
-| a3 (record) | -8.6e-5 | 3.4e-5 | 2.7e-4 | V/V^3 |
-| noise_uv (noise, estimate) | 297 | 252 | 362 | uV |
-| sample_delay_ns (sampler) | 0.122 | 0.201 | 0.078 | ns |
+| Model against the transistors, rms | 0.108 | 0.291 | 0.083 | mV |
+| SNDR of the model, 4096 points, noise on | 68.4 | 69.6 | 67.0 | dB |
+| SFDR of the model | 92.4 | 94.0 | 91.4 | dB |
+| ENOB of the model | 11.07 | 11.28 | 10.83 | bit |
+| gain_db (ota_gain) | 92.54 | 92.65 | 87.79 | dB |
+| beta (sampler) | 0.9533 | 0.9534 | 0.9530 | |
+| tau_ns (settle) | 1.695 | 1.721 | 1.654 | ns |
+| trim_step_mv (trim_step) | 0.596 | 0.510 | 0.695 | mV |
+| a3 (record) | 1.8e-4 | -6.7e-5 | -9.6e-5 | V/V^3 |
+| noise_uv (noise, estimate) | 162 | 141 | 192 | uV |
+| sample_delay_ns (sampler) | -0.102 | -0.076 | -0.126 | ns |
 | Search code after start-up | 31 | 31 | 31 | |
 
 The model's SNDR is set almost entirely by the noise estimate. Most of the disagreement with the transistors
-comes from the sampling instant, which the sampler bench gives 13 to 17 ps earlier than the instant fitted to the
+comes from the sampling instant, which the sampler bench gives 4 to 22 ps earlier than the instant fitted to the
 record (doc/notes/model-sample-instant.md).
 
-![Spectrum of 4096 held samples of the model, parameters from tt_27C_1v80, CI run of 292f019](model_spectrum.png)
+![Spectrum of 4096 held samples of the model, parameters from tt_27C_1v80, signoff sim of the model bench on 48e56b2](model_spectrum.png)
 
 ## Corners and crossings
 

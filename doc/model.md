@@ -61,32 +61,32 @@ machine, most of it the transistor record.
 
 ## Figures
 
-These come from the model bench in the CI run of commit 292f019 (`signoff run signoff/kethold.toml`, OTA core
-extracted, every other block its schematic). agree_rms_mv compares the model with the transistors, and the SNDR,
-SFDR and ENOB are the model's.
+These come from `signoff sim signoff/kethold.toml model --corner CORNER` on commit 48e56b2 (OTA core extracted,
+every other block its schematic), run one corner at a time, not in a whole CI run. In the CI run of 94b8b27 the
+bench gave no value at any corner, because the model could not sample before the falling edge (see Running it).
+agree_rms_mv compares the model with the transistors, and the SNDR, SFDR and ENOB are the model's.
 
 | Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
 |---|---|---|---|---|
-| agree_rms_mv (model against extracted-core record, at most 1) | 0.178 | 0.224 | 0.211 | mV |
-| sndr_db (model, 4096 points, at least 60, stretch) | 63.16 | 64.58 | 61.44 | dB |
-| sfdr_db (model) | 87.6 | 89.0 | 85.9 | dB |
-| enob (model) | 10.20 | 10.44 | 9.91 | bit |
-| gain_db | 90.14 | 88.46 | 88.19 | dB |
-| beta | 0.9106 | 0.9109 | 0.9102 | |
-| tau_ns | 1.077 | 1.077 | 1.066 | ns |
+| agree_rms_mv (model against extracted-core record, at most 1) | 0.108 | 0.291 | 0.083 | mV |
+| sndr_db (model, 4096 points, at least 60, stretch) | 68.40 | 69.64 | 66.95 | dB |
+| sfdr_db (model) | 92.4 | 94.0 | 91.4 | dB |
+| enob (model) | 11.07 | 11.28 | 10.83 | bit |
+| gain_db | 92.54 | 92.65 | 87.79 | dB |
+| beta | 0.9533 | 0.9534 | 0.9530 | |
+| tau_ns | 1.695 | 1.721 | 1.654 | ns |
 | hold_ns | 47.24 | 45.93 | 47.78 | ns |
-| trim_step_mv | 0.645 | 0.550 | 0.763 | mV |
+| trim_step_mv | 0.596 | 0.510 | 0.695 | mV |
 | trim_polarity | 1 | 1 | 1 | |
-| offset_mv | -4.4e-6 | -1.4e-5 | 2.2e-5 | mV |
-| a3 | -8.6e-5 | 3.4e-5 | 2.7e-4 | V/V^3 |
-| noise_uv (estimate from .noise) | 297.1 | 252.3 | 361.9 | uV |
-| sample_delay_ns (sampler bench) | 0.122 | 0.201 | 0.078 | ns |
-| sampling instant fitted to the record, for comparison | 0.135 | 0.218 | 0.091 | ns |
+| offset_mv | -2.9e-5 | -4.9e-5 | -2.7e-5 | mV |
+| a3 | 1.8e-4 | -6.7e-5 | -9.6e-5 | V/V^3 |
+| noise_uv (estimate from .noise) | 162.3 | 140.9 | 192.0 | uV |
+| sample_delay_ns (sampler bench) | -0.102 | -0.076 | -0.126 | ns |
+| sampling instant fitted to the record, for comparison | -0.097 | -0.054 | -0.122 | ns |
 | search code after start-up | 31 | 31 | 31 | |
-| CPU of the whole bench | 12.5 | 11.6 | 11.9 | min |
+| CPU of the whole bench | 12.2 | 11.8 | 12.3 | min |
 
-The SNDR is set almost entirely by the noise term, since a3 puts the third harmonic near -100 dBc. At ff the
-noise estimate (362 uV) leaves 61.4 dB, close to the 60 dB of the stretch row.
+The SNDR is set almost entirely by the noise term. At ff the noise estimate (192 uV) leaves 67.0 dB.
 
 ## Running it
 
