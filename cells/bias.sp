@@ -28,7 +28,7 @@ XMsinkrep4 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 p
 * L = 1.4 the sinks kept 113 mV at ss 85 C against 70 to 80 mV elsewhere, and the core NMOS
 * cascodes lacked that margin at the low end of the swing.
 XMvbncfeed vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 PMOS units, 15 uA from vbp
-XMvbnc1 vbnc vbnc vbncm1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode of four 0.42/1 units, two in series twice in parallel, same W/L at four times the area
+XMvbnc1 vbnc vbnc vbncm1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode of four 0.42/1 units, two in series twice in parallel, four times the area; the upper units' body effect puts vbnc about 30 mV above a single 0.42/1 diode
 XMvbnc2 vbncm1 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
 XMvbnc3 vbnc vbnc vbncm2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
 XMvbnc4 vbncm2 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
@@ -37,8 +37,8 @@ XMvbnc4 vbncm2 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122
 * Two diodes in parallel. An L = 0.5 diode alone leaves the output sources 61 mV at ss and
 * 131 mV at ff (85 C, 1.62 V), and the core PMOS cascodes lack the difference at the top of the
 * swing on fast devices. An L = 0.18 diode alone errs the other way.
-XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=6.6 L=0.5 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ 6.6 NMOS units, 66 uA from vbn into four and four diode units, so vbpc sits about 30 mV nearer vdd than the single diodes put it
-XMvbpc1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit, the cascode's own Vth; four at half the old density raise vbpc about 35 mV for the cascodes at the top of the swing
+XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=6.6 L=0.5 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ 6.6 NMOS units, 66 uA from vbn into four and four diode units
+XMvbpc1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit, the cascode's own Vth; four and four units at three quarters of the old density move vbpc toward vdd for the cascodes at the top of the swing
 XMvbpc2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
 XMvbpc3 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
 XMvbpc4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
