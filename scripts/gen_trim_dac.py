@@ -20,8 +20,8 @@ out = []
 def add(s=""):
     out.append(s)
 
-def pmos(name, d, g, s, b, w, l, why, model="pfet_01v8"):
-    add(f"X{name} {d} {g} {s} {b} sky130_fd_pr__{model} W={w:g} L={l:g} {geo(w)} $ {why}")
+def pmos(name, d, g, s, b, w, l, why):
+    add(f"X{name} {d} {g} {s} {b} sky130_fd_pr__pfet_01v8 W={w:g} L={l:g} {geo(w)} $ {why}")
 
 def nmos(name, d, g, s, b, w, l, why):
     add(f"X{name} {d} {g} {s} {b} sky130_fd_pr__nfet_01v8 W={w:g} L={l:g} {geo(w)} $ {why}")
