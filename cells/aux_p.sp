@@ -14,14 +14,14 @@ XMsinka xa vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58
 XMsinkb xb vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMsinka
 
 * NMOS cascodes
-XMncasa ya vbnc xa vss sky130_fd_pr__nfet_01v8 W=3.44 L=0.3 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 $ twice the density of the vfold replica, so xa sits about 40 mV above vfold and the sinks keep 60 mV at ss
+XMncasa ya vbnc xa vss sky130_fd_pr__nfet_01v8 W=3.44 L=0.3 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 $ the vfold replica's current density at L = 0.3 against the replica's 1.0, so xa sits about 90 mV above vfold (ota_gain at tt) and the sinks keep more margin than the core's
 XMncasb out vbnc xb vss sky130_fd_pr__nfet_01v8 W=3.44 L=0.3 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 $ as XMncasa
 
 * wide-swing PMOS mirror, cascodes in their own n-wells
 XMtopa za ya vdd vdd sky130_fd_pr__pfet_01v8 W=18.4 L=0.25 ad=5.336 as=5.336 pd=37.38 ps=37.38 $ short for a mirror pole above 1 GHz, wide for Vdsat 0.12 V at 85 C under an output near 1.2 V
 XMtopb zb ya vdd vdd sky130_fd_pr__pfet_01v8 W=18.4 L=0.25 ad=5.336 as=5.336 pd=37.38 ps=37.38 $ as XMtopa
-XMpcasa ya casgate za za sky130_fd_pr__pfet_01v8 W=10.4 L=0.18 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ wide for Vdsat 0.14 V at 85 C, so out can sit within 0.42 V of vdd
-XMpcasb out casgate zb zb sky130_fd_pr__pfet_01v8 W=10.4 L=0.18 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ as XMpcasa
+XMpcasa ya casgate za za sky130_fd_pr__pfet_01v8 W=14.4 L=0.25 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ L = 0.25 for about 1.5 times the gain of L = 0.18 (the OTA gain at 85 C, 1.62 V on fast devices rose from 81.4 to 83.2 dB), wide for Vdsat 0.14 V at 85 C so out can sit within 0.42 V of vdd
+XMpcasb out casgate zb zb sky130_fd_pr__pfet_01v8 W=14.4 L=0.25 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ as XMpcasa
 
 * cascode gate of its own
 * The output here is the core's NMOS cascode gate, near 1.2 V at ss 85 C and 1.62 V. With the

@@ -2,10 +2,10 @@
 .subckt bias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd vss
 
 * input diode
-XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit at 10 uA
+XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of the NMOS unit at 16 times its area: this pair sets every current of the OTA, and as 1/0.5 units its mismatch moved them all by up to 20 %
 
 * tail reference, cascoded by a replica of the input pair
-XMvbpfeed vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, copies ibias
+XMvbpfeed vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMin, copies ibias
 XMtailrep tailrep vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, the tail's unit at the tail's Vsd
 XMpairrep vbp vss tailrep tailrep sky130_fd_pr__pfet_01v8 W=8 L=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair density at 10 uA, gate on vss so it cannot latch with vcmi, sets the tail unit Vsd
 
@@ -14,38 +14,35 @@ XMvbnfeed1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=
 XMvbnfeed2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
 XMvbnfeed3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
 XMvbnfeed4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
-XMncasrep1 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ four units at the core cascodes' density, 40 uA, so a shift of vfold that calibration cannot remove falls by half
-XMncasrep2 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
-XMncasrep3 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
-XMncasrep4 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=0.3 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
+XMncasrep1 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ four units, 40 uA; L = 1 so that their Vgs rises with temperature, which takes a quarter off the slope of vfold
+XMncasrep2 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
+XMncasrep3 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
+XMncasrep4 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
 XMsinkrep1 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the sinks' unit at the sinks' Vds, four for the replica's 40 uA
 XMsinkrep2 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink replica unit
 XMsinkrep3 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink replica unit
 XMsinkrep4 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink replica unit
 
 * NMOS cascode bias
-* The diode is L = 1.0 so that vfold follows the sink Vdsat over process and temperature. At
-* L = 1.4 the sinks kept 113 mV at ss 85 C against 70 to 80 mV elsewhere, and the core NMOS
-* cascodes lacked that margin at the low end of the swing.
+* vfold sits between the sinks' Vdsat and the core NMOS cascodes' at the bottom of the swing, where
+* 1.62 V leaves them about 130 mV to share at 85 C. A single wide diode keeps vfold within 20 mV
+* between slow and fast devices; the earlier four 0.42 um units stacked in pairs put it 51 mV
+* higher on slow devices (narrow-width threshold and body effect) and left the cascodes 3 mV there.
+* vfold still rises about 0.75 mV/K, which the sinks' Vdsat needs at the cold end.
 XMvbncfeed vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 PMOS units, 15 uA from vbp
-XMvbnc1 vbnc vbnc vbncm1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode of four 0.42/1 units, two in series twice in parallel, four times the area; the upper units' body effect puts vbnc about 30 mV above a single 0.42/1 diode
-XMvbnc2 vbncm1 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
-XMvbnc3 vbnc vbnc vbncm2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
-XMvbnc4 vbncm2 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode unit
+XMvbnc1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=1.15 L=3.5 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ long diode, as wide as the replica units so that vfold moves little between slow and fast devices; 0.42 wide units left it 51 mV higher on slow devices at 85 C
 
 * PMOS cascode bias
 * Two diodes in parallel. An L = 0.5 diode alone leaves the output sources 61 mV at ss and
 * 131 mV at ff (85 C, 1.62 V), and the core PMOS cascodes lack the difference at the top of the
 * swing on fast devices. An L = 0.18 diode alone errs the other way.
-XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=6.6 L=0.5 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ 6.6 NMOS units, 66 uA from vbn into four and four diode units
-XMvbpc1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit, the cascode's own Vth; four and four units at three quarters of the old density move vbpc toward vdd for the cascodes at the top of the swing
+XMvbpcfeed vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=4.95 L=0.5 ad=1.436 as=1.436 pd=10.48 ps=10.48 $ 4.95 NMOS units, about 68 uA at tt since at a Vds near 1 V each unit carries 13.6 uA, into three and three diode units at the density that 6.6 units gave eight
+XMvbpc1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit, the cascode's own Vth; three and three units at the density of the earlier four and four, which leaves vbpc in place for 22 uA less
 XMvbpc2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
 XMvbpc3 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
-XMvbpc4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short diode unit
 XMvbpcl1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode unit beside them
 XMvbpcl2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode unit
 XMvbpcl3 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode unit
-XMvbpcl4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode unit
 
 * CMFB control level, cascoded so the unit sits at vsrc like the output sources
 XMctlfeed vbctrl vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
@@ -73,7 +70,7 @@ XMbufin2 bufx mid buftail vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 p
 XMbufld1 bufd bufd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain and low mirror offset
 XMbufld2 bufx bufd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMbufld1
 XMbufout vocm bufx vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 uA at the loads' W/L density, so bufx sits at bufd and leaves no systematic offset
-XMbufsink1 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, ten give 100 uA, so the second pole is near 60 MHz with 2 pF
+XMbufsink1 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, nine give about 100 uA at vocm (ten gave 112 uA), the loads' density in XMbufout, and the second pole near 60 MHz with 2 pF
 XMbufsink2 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
 XMbufsink3 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
 XMbufsink4 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
@@ -82,7 +79,6 @@ XMbufsink6 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd
 XMbufsink7 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
 XMbufsink8 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
 XMbufsink9 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
-XMbufsink10 vocm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output sink unit
 XMbufrz bufz vdd bufx vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, a few kohm above 1/gm of XMbufout, so the Miller zero lies in the left half-plane
 XCbufc bufz vocm sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF Miller, crossover 22 to 38 MHz and margin 70 to 89 degrees over the corners
 
