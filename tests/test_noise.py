@@ -87,13 +87,21 @@ def test_caps_are_read(tmp_path):
     assert noise.read_caps(path) == (1.2e-12, 1.0579184731e-13, 85.0)
 
 
-@pytest.mark.parametrize("text", ["temp_c = 27\ncs_f = 1.2e-12\n", "temp_c = 27\ncs_f = 1.2x-12\ncb_f = 1e-13\n",
-                                  "temp_c = 27\ncs_f = nan\ncb_f = 1e-13\n"])
-def test_missing_or_garbled_caps_fail(tmp_path, text):
-    path = tmp_path / "caps.txt"
+# missing or garbled inputs of both readers of the bench's text files
+BAD_FILES = [("caps", "temp_c = 27\ncs_f = 1.2e-12\n"), ("caps", "temp_c = 27\ncs_f = 1.2x-12\ncb_f = 1e-13\n"),
+             ("caps", "temp_c = 27\ncs_f = nan\ncb_f = 1e-13\n"),
+             ("spectrum", ""), ("spectrum", " frequency  v(out) \n 1e3 1e-9 \n 1e4 1e-9 \n"),
+             ("spectrum", " frequency  onoise_spectrum \n 1e3 1e-9 \n 1e4 1x-9 \n"),
+             ("spectrum", " frequency  onoise_spectrum \n 1e4 1e-9 \n 1e3 1e-9 \n"),
+             ("spectrum", " frequency  onoise_spectrum \n 1e3 1e-9 \n")]
+
+
+@pytest.mark.parametrize("reader, text", BAD_FILES)
+def test_missing_or_garbled_file_fails(tmp_path, reader, text):
+    path = tmp_path / "in.txt"
     path.write_text(text)
     with pytest.raises(RecordError):
-        noise.read_caps(path)
+        {"caps": noise.read_caps, "spectrum": noise.read_spectrum}[reader](path)
 
 
 def test_missing_caps_file_fails(tmp_path):
@@ -157,17 +165,6 @@ def test_share_below_the_corner():
     assert noise.below_share(frequency, density, total) == pytest.approx((1e6 - 1e3) / (1e9 - 1e3))
     with pytest.raises(RecordError, match="spectrum"):
         noise.below_share(frequency, density, 2 * total)
-
-
-@pytest.mark.parametrize("text", ["", " frequency  v(out) \n 1e3 1e-9 \n 1e4 1e-9 \n",
-                                  " frequency  onoise_spectrum \n 1e3 1e-9 \n 1e4 1x-9 \n",
-                                  " frequency  onoise_spectrum \n 1e4 1e-9 \n 1e3 1e-9 \n",
-                                  " frequency  onoise_spectrum \n 1e3 1e-9 \n"])
-def test_bad_spectrum_fails(tmp_path, text):
-    path = tmp_path / "s.txt"
-    path.write_text(text)
-    with pytest.raises(RecordError):
-        noise.read_spectrum(path)
 
 
 # groups
