@@ -28,7 +28,7 @@ XMpcasb out casgate zb zb sky130_fd_pr__pfet_01v8 W=14.4 L=0.25 ad=4.176 as=4.17
 * cascodes on vbpc the mirror and the cascode shared 70 mV of margin there, so the gate comes
 * from a diode that keeps zb about 0.1 V above the mirror's Vdsat at every corner.
 XMcasfeed casgate vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
-XMcasdiode casgate casgate vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized so its Vsg exceeds the cascode's by about 0.2 V at ss and 0.3 V at ff, leaving the mirror 60 mV at ss
+XMcasdiode casgate casgate vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sized so its Vsg exceeds that of the L = 0.25 cascodes by the mirror's Vdsat and about 70 mV at ss_m20C_1v62 (W = 4 left 17 to 29 mV once the cascodes went from L = 0.18 to 0.25), and leaves the cascodes about 85 mV on slow devices at 85 C and 1.62 V
 XCcasgate casgate vdd sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF to vdd holds the gate against the output swing through Cgd
 
 * compensation
