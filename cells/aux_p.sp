@@ -6,8 +6,8 @@
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ three vbp units, 30 uA, twice the first cut so the noise referred to the input falls with Ccomp
 
 * input pair, own n-well on tail
-XMin1 xa inp tail tail sky130_fd_pr__pfet_01v8 W=12 L=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ near weak inversion, gm about 200 uS at 15 uA
-XMin2 xb inn tail tail sky130_fd_pr__pfet_01v8 W=12 L=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XMin1
+XMin1 xa inp tail tail sky130_fd_pr__pfet_01v8 W=24 L=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ near weak inversion at 15 uA, so twice the 12 um of the first cut keeps gm near 200 uS and halves the pair's part of the offset that holds a folding node off vfold
+XMin2 xb inn tail tail sky130_fd_pr__pfet_01v8 W=24 L=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XMin1
 
 * sinks
 XMsinka xa vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three vbn units, 30 uA

@@ -30,7 +30,7 @@ XMsinkrep4 vfold vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 p
 * higher on slow devices (narrow-width threshold and body effect) and left the cascodes 3 mV there.
 * vfold still rises about 0.75 mV/K, which the sinks' Vdsat needs at the cold end.
 XMvbncfeed vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 PMOS units, 15 uA from vbp
-XMvbnc1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=1.15 L=3.5 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ long diode, as wide as the replica units so that vfold moves little between slow and fast devices; 0.42 wide units left it 51 mV higher on slow devices at 85 C
+XMvbnc1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=1.15 L=3.6 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ long diode, as wide as the replica units so that vfold moves little between slow and fast devices; 0.42 wide units left it 51 mV higher on slow devices at 85 C
 
 * PMOS cascode bias
 * Two diodes in parallel. An L = 0.5 diode alone leaves the output sources 61 mV at ss and

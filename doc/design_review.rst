@@ -199,8 +199,9 @@ This round covers the change that brought the noise estimate under the stretch r
 1.5 pF capacitor across the outputs, aux_p at twice the current, Cs of 2.4 pF, bias levels from repeated
 units and a sign-magnitude trim DAC (``doc/notes/noise-quieter-ota.md``, ``doc/notes/trim-sign-magnitude.md``).
 Rows 17 to 19 are cases of the second round worked through the changed design, rows 20 to 23 were found by
-reading the landed channel, and rows 24 on come from a reviewer who had no part in the change and read the
-changed OTA against the specification and the plan.
+reading the landed channel, rows 24 to 27 come from a reviewer who had no part in the change and read the
+changed OTA against the specification and the plan, and row 28 was found in the operating points read while
+row 25 was fixed.
 
 .. list-table::
    :header-rows: 1
@@ -288,10 +289,14 @@ changed OTA against the specification and the plan.
        mV and vfold by 26 mV against a single 0.42/1 diode, and over 8 mismatch samples vfold spreads from
        0.297 to 0.375 V and the gain from 67 to 90 dB (schematic).
      - high
-     - Not fixed. The diode should keep its L of 1 um in parallel units at a larger feed current, with vfold
-       re-centred between the sinks and the NMOS cascode, and the aux_p offset made smaller. The power at tt
-       has no room for the feed current in this change.
-     - ``ota_gain_85C_1v62_mismatch``, open in ``signoff/pending``, and ``doc/notes/ota-crossing-mismatch.md``.
+     - The vbnc diode is one 1.15/3.6 device, as wide as the vfold replica units (now 1.15/1), so vfold is 322
+       and 302 mV on slow and fast devices at 85 C and 1.62 V instead of 350 and 299 mV. The ibias mirror is
+       4/2 instead of 1/0.5, which narrowed the spread of vfold over 8 samples of the bias cell from 64 to 42
+       mV; the rest comes from the single tail replica unit, which is not changed. aux_p has L = 0.25 mirror
+       cascodes (gain 120 to 180 on fast devices) and a 24 um pair. The gain over mismatch there is 84.1 dB
+       on slow and 82.7 dB on fast devices (ota_gain, extracted core).
+     - ``ota_gain_85C_1v62_mismatch`` and ``ota_headroom_85C_1v62_mismatch``, and
+       ``doc/notes/ota-crossing-mismatch.md``.
    * - 26
      - ``loop`` and ``boost_loop`` build the OTA from its parts and lacked the capacitor across the outputs,
        so the hold loop crossed at 211 MHz instead of 83 MHz and the boost window read 1.01 to 1.05. The noise
@@ -310,6 +315,17 @@ changed OTA against the specification and the plan.
        at the start of hold did no measurable harm there. Sizing the spare current to three sigma of the
        ratio was not done.
      - ``settle`` and ``settle_20ns`` at every corner.
+   * - 28
+     - Every current of the OTA is copied from ibias through one pair of 1/0.5 NMOS units and one 3/0.5 tail
+       replica unit. In one of 8 samples of the bias cell the PMOS units carried 22 % less than nominal, and
+       vfold, the tail and the sinks moved with them. Two feeds also carried more than their comments said:
+       the vbpc feed 90 uA instead of 66 uA and the vocm buffer's output 112 uA instead of 100 uA, both
+       through channel-length modulation at a larger Vds than the reference's.
+     - medium
+     - The ibias mirror is 4/2. The vbpc feed is 4.95 units into three and three diode units at the earlier
+       density, and the buffer has nine output units, which pays for the 31 uA that the exact mirror added.
+       The tail replica stays one unit, for the power; its spread is written down in the note.
+     - ``power`` at tt_27C_1v80, ``ota_headroom_85C_1v62_mismatch``, ``vocm_pm`` and ``vocm_level``.
 
 What the reviewer worked through and found sound, from its own runs on a copy of the changed cells: headroom at
 +-0.3 V per side (72.6 mV least at ss_m20C_1v62, 46 mV at ff with 85 C and 1.62 V in the tail replica, which was
