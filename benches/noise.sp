@@ -29,7 +29,7 @@ Xota sump sumn outp outn ctrl foldp foldn vbp vbn vbpc vbnc vfold vsrc vdd 0 ota
 Cwfoldp foldp 0 4f
 Cwfoldn foldn 0 4f
 
-* sampling capacitors, six 0.2 pF units a side
+* sampling capacitors, twelve 0.2 pF units a side
 XCs1p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs2p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCs3p sump cinp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

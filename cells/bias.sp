@@ -2,10 +2,10 @@
 .subckt bias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd vss
 
 * input diode
-XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of the NMOS unit at 16 times its area: this pair sets every current of the OTA, and as 1/0.5 units its mismatch moved them all by up to 20 %
+XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L of the NMOS unit at 9 times its area: this pair sets every current of the OTA, and as 1/0.5 units its mismatch moved them all by up to 20 %; at 4/2 the noise bench's operating point did not converge at ss_m20C_1v62
 
 * tail reference, cascoded by a replica of the input pair
-XMvbpfeed vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMin, copies ibias
+XMvbpfeed vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XMin, copies ibias
 XMtailrep tailrep vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS unit, the tail's unit at the tail's Vsd
 XMpairrep vbp vss tailrep tailrep sky130_fd_pr__pfet_01v8 W=8 L=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair density at 10 uA, gate on vss so it cannot latch with vcmi, sets the tail unit Vsd
 

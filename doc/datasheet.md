@@ -3,11 +3,14 @@
 kethold is a 10 MS/s fully differential sample-and-hold with start-up offset calibration, for the ADC of one
 receive channel of a wearable ultrasound patch, on SKY130. This sheet describes the transistor design with its
 OTA core drawn. Unless a paragraph says otherwise, every figure comes from `signoff run signoff/kethold.toml` in
-the CI run of commit 94b8b27 (59.8 minutes for the whole of CI on 8 cores). Figures of benches that hold the OTA
+the CI run of commit b6d18c6 (96 minutes for the whole of CI on 8 cores), which did not pass: the noise
+bench's operating point did not converge at ss_m20C_1v62, the typ bench ran past its time-out and one planted
+fault no longer applied (README, Results). Figures of benches that hold the OTA
 core are from its extracted netlist, with every other block as its schematic with junction areas and estimated
 wire loads. The trim DAC, comparator, switch and vocm buffer figures are from the schematic alone. The
 behavioural model's figures come from the model bench of the same run, with its parameters simulated at each
-corner on the extracted core.
+corner on the extracted core. The ibias mirror of that commit was 4/2; it is 3/1.5 since, for the noise bench's
+operating point, and the noise figures below at ss_m20C_1v62 come from `signoff sim` on that tree.
 
 ## Ports
 
@@ -49,40 +52,44 @@ en, 5.29 us after it in the cal bench at ss_m20C_1v62.
 
 | Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit | View |
 |---|---|---|---|---|---|---|
-| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | under 0.0001 | 0.0002 | 0.0013 | mV | extracted core |
-| Settling error 20 ns into the hold, the same step | at most 0.6 | 0.082 | 0.320 | 0.032 | mV | extracted core |
-| OTA DC gain, least over +-0.3 V per side | at least 80 | 92.5 | 92.7 | 87.8 | dB | extracted core |
-| OTA DC gain at 85 C and 1.62 V, nominal devices | at least 80 | | 81.2 | 81.5 | dB | extracted core |
-| Hold-loop phase margin | at least 60 | 85.8 | 86.0 | 85.4 | deg | extracted core |
-| Hold-loop crossover | | 87.7 | 85.2 | 89.5 | MHz | extracted core |
-| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 212, 209 | 211, 202 | 206, 209 | MHz | extracted core |
-| Folding-node and PMOS cascode-source poles without the boost | | 1,753, 1,641 | 1,558, 1,480 | 1,815, 1,673 | MHz | extracted core |
-| Gain-boost loop phase margin, worse loop over the swing | at least 60 | 67.7 | 69.1 | 67.4 | deg | extracted core |
-| CMFB loop phase margin | at least 60 | 85.5 | 86.3 | 85.3 | deg | extracted core |
-| vocm buffer loop phase margin | at least 60 | 76.7 | 70.9 | 86.7 | deg | schematic |
-| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 89.4 | 84.3 | 87.1 | dB | extracted core |
-| Held-sample error against an ideal sample-and-hold | at most 1 | 0.081 | 0.114 | 0.090 | mV rms | extracted core |
-| Sampling instant after the falling clock edge, fitted | | -0.097 | -0.054 | -0.122 | ns | extracted core |
-| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.33 | 0.26 | 0.41 | mV | extracted core |
+| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0001 | 0.0003 | 0.0006 | mV | extracted core |
+| Settling error 20 ns into the hold, the same step | at most 0.6 | 0.070 | 0.218 | 0.034 | mV | extracted core |
+| OTA DC gain, least over +-0.3 V per side | at least 80 | 93.7 | 93.5 | 89.3 | dB | extracted core |
+| OTA DC gain at 85 C and 1.62 V, nominal devices | at least 80 | | 86.0 | 83.3 | dB | extracted core |
+| OTA DC gain at 85 C and 1.62 V, least of 4 mismatch samples | at least 80 | | 84.1 | 82.7 | dB | extracted core |
+| Hold-loop phase margin | at least 60 | 85.7 | 85.8 | 85.5 | deg | extracted core |
+| Hold-loop crossover | | 88.9 | 88.1 | 89.5 | MHz | extracted core |
+| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 225, 211 | 230, 208 | 214, 208 | MHz | extracted core |
+| Folding-node and PMOS cascode-source poles without the boost | | 1,734, 1,650 | 1,558, 1,498 | 1,778, 1,670 | MHz | extracted core |
+| Gain-boost loop phase margin, worse loop over the swing | at least 60 | 67.7 | 69.0 | 67.4 | deg | extracted core |
+| CMFB loop phase margin | at least 60 | 85.1 | 86.1 | 84.8 | deg | extracted core |
+| vocm buffer loop phase margin | at least 60 | 75.8 | 69.8 | 86.1 | deg | schematic |
+| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 87.3 | 82.7 | 84.2 | dB | extracted core |
+| Held-sample error against an ideal sample-and-hold | at most 1 | 0.083 | 0.117 | 0.106 | mV rms | extracted core |
+| Sampling instant after the falling clock edge, fitted | | -0.098 | -0.057 | -0.124 | ns | extracted core |
+| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.33 | 0.23 | 0.30 | mV | extracted core |
 | Calibration time from en | at most 10 | 5.29 | 5.29 | 5.29 | us | extracted core |
-| Trim step at the OTA input | at most 0.8 | 0.60 | 0.51 | 0.69 | mV | extracted core |
-| Running output common mode against vdd/2 | at most 25 | 10.0 | 3.6 | 15.2 | mV | extracted core |
-| vocm against vdd/2 | at most 25 | 0.31 | 0.93 | 0.10 | mV | extracted core |
-| Least Vds - Vdsat in the OTA, in hold | at least 50 | 101.4 | 72.4 | 102.3 | mV | extracted core |
-| Power at 10 MS/s | at most 5 (tt) | 2.99 | 2.55 | 3.55 | mW | extracted core |
-| Output noise, estimate (stretch) | at most 200 | 162 | 141 | 192 | uV rms | extracted core |
+| Trim step at the OTA input | at most 0.8 | 0.60 | 0.52 | 0.69 | mV | extracted core |
+| Running output common mode against vdd/2 | at most 25 | 10.8 | 4.5 | 15.4 | mV | extracted core |
+| vocm against vdd/2 | at most 25 | 0.10 | 0.67 | 0.10 | mV | extracted core |
+| Least Vds - Vdsat in the OTA, in hold | at least 50 | 91.6 | 72.0 | 100.5 | mV | extracted core |
+| Least Vds - Vdsat at 85 C and 1.62 V, nominal and least of 4 mismatch samples | at least 50 | | 86.4, 67.7 | 92.6, 60.7 | mV | extracted core |
+| Power at 10 MS/s | at most 5 (tt) | 2.98 | 2.61 | 3.48 | mW | extracted core |
+| Output noise, estimate (stretch) | at most 200 | 164 | 142 (signoff sim, see above) | 193 | uV rms | extracted core |
 | Start-up after a 1 us supply ramp | at most 2 | 1.30 | 1.40 | 1.30 | us | extracted core |
 
 The limits without a source in the specification (the boost window, common-mode levels, headroom, trim step,
 settling 20 ns into the hold and vocm margin) are the project's own rows. The gain-boost crossovers lie between
 the hold loop's crossover and the poles of the nodes that their loops hold at every corner, at least 2.30 times
 the former (row boost_window). The settling error is read from two values that the bench resolves to 0.1 uV.
-SFDR over 4 mismatch samples at tt_27C_1v80 was 85.3 to 90.4 dB. At 85 C and 1.62 V over 4 mismatch samples the
-OTA's gain fell to 77.8 dB and its headroom to 45.6 mV, both open (doc/notes/ota-crossing-mismatch.md).
+SFDR over 4 mismatch samples at tt_27C_1v80 was 85.9 to 89.7 dB. At 85 C and 1.62 V over 4 mismatch samples the
+OTA's gain is at least 82.7 dB and its headroom at least 60.7 mV, since vfold comes from one wide diode and aux_p
+has longer mirror cascodes (doc/notes/ota-crossing-mismatch.md).
 
-With the tone on through calibration, the whole channel at tt_27C_1v80 (the typ bench) holds its 64 samples within
-0.132 mV rms of an ideal sample-and-hold, with 84.2 dB of SFDR. The channel's output offset was 1.29 to 8.67 mV before trim and 0.017 to
-0.49 mV after, over the 24 mismatch samples.
+The typ bench, the whole channel at tt_27C_1v80 with the tone on through calibration, gave no value in this run
+(time-out). In the CI run of 94b8b27, with the bias and aux_p of before this change, it held its 64 samples within
+0.132 mV rms of an ideal sample-and-hold, with 84.2 dB of SFDR. The channel's output offset was 0.90 to 8.12 mV
+before trim and 0.015 to 0.39 mV after, over the 24 mismatch samples of this run's cal bench.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The hold part comes from a
 .noise run of the channel in hold, with the switches as their on-state devices, and the sampled part from the
@@ -101,23 +108,23 @@ with the DC gain A, feedback factor beta, time constant tau, hold time t_h, thir
 v_res and noise n, and it answers the calibration logic's strobes so that `rtl/cal_sar.sv` runs its search against
 it. The model bench simulates the sampler, ota_gain, settle, trim_step and noise decks and the transistor record at
 the corner, takes the parameters from them, and compares the model's 64 held samples with the transistors'
-(doc/model.md). These are its figures from `signoff sim` runs of the model bench at each corner on 48e56b2, not
-from the CI run, in which the bench gave no value (see the README's results).
+(doc/model.md). The tt and ff columns are from the CI run of b6d18c6. At ss_m20C_1v62 the bench gave no value in that run
+(its noise deck did not converge), and that column is from a `signoff sim` run of the model bench on 48e56b2,
+with the bias and aux_p of before this change.
 
-| Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
+| Figure | tt_27C_1v80 | ss_m20C_1v62 (48e56b2) | ff_85C_1v98 | Unit |
 |---|---|---|---|---|
-| Model against the transistors, rms | 0.108 | 0.291 | 0.083 | mV |
-| SNDR of the model, 4096 points, noise on | 68.4 | 69.6 | 67.0 | dB |
-| SFDR of the model | 92.4 | 94.0 | 91.4 | dB |
-| ENOB of the model | 11.07 | 11.28 | 10.83 | bit |
-| gain_db (ota_gain) | 92.54 | 92.65 | 87.79 | dB |
-| beta (sampler) | 0.9533 | 0.9534 | 0.9530 | |
-| tau_ns (settle) | 1.695 | 1.721 | 1.654 | ns |
-| trim_step_mv (trim_step) | 0.596 | 0.510 | 0.695 | mV |
-| a3 (record) | 1.8e-4 | -6.7e-5 | -9.6e-5 | V/V^3 |
-| noise_uv (noise, estimate) | 162 | 141 | 192 | uV |
+| Model against the transistors, rms | 0.092 | 0.291 | 0.116 | mV |
+| SNDR of the model, 4096 points, noise on | 68.3 | 69.6 | 66.9 | dB |
+| SFDR of the model | 92.7 | 94.0 | 89.8 | dB |
+| ENOB of the model | 11.06 | 11.28 | 10.82 | bit |
+| gain_db (ota_gain) | 93.74 | 92.65 | 89.30 | dB |
+| beta (sampler) | 0.9532 | 0.9534 | 0.9530 | |
+| tau_ns (settle) | 1.676 | 1.721 | 1.664 | ns |
+| trim_step_mv (trim_step) | 0.601 | 0.510 | 0.694 | mV |
+| a3 (record) | 5.7e-5 | -6.7e-5 | 2.6e-4 | V/V^3 |
+| noise_uv (noise, estimate) | 164 | 141 | 193 | uV |
 | sample_delay_ns (sampler) | -0.102 | -0.076 | -0.126 | ns |
-| Search code after start-up | 31 | 31 | 31 | |
 
 The model's SNDR is set almost entirely by the noise estimate. Most of the disagreement with the transistors
 comes from the sampling instant, which the sampler bench gives 4 to 22 ps earlier than the instant fitted to the
@@ -132,12 +139,12 @@ The sign-off corners pair the slow devices with 1.62 V and -20 C and the fast on
 passives, and `doc/crossings.md` holds its table. That table is from a run on commit c990b16, the first-cut OTA,
 and `make crossings` has not been run on the quieter OTA. The pairing of 85 C with 1.62 V, where the first cut
 ran short of headroom, is held in every CI run by the rows at 85 C and 1.62 V on slow and fast devices, nominal
-and over 4 mismatch samples. The gain over mismatch there is open (doc/notes/ota-crossing-mismatch.md).
+and over 4 mismatch samples, all met (doc/notes/ota-crossing-mismatch.md).
 
 ## Waveforms
 
-These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-25, on commit d1f1de8, whose cells are those of
-the CI run,
+These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-25, on commit d1f1de8, with the bias and aux_p
+of before this change; they were not made again on the present cells,
 with the extracted OTA core, made by `scripts/datasheet_plots.py` from the run folders of the settle, loop, cal
 and record benches.
 
@@ -164,8 +171,8 @@ The record bench in that run gave 0.081 mV rms against an ideal sample-and-hold 
 ## Area
 
 Only the OTA core is drawn so far: 44.38 by 53.13 um, 2,358 um2 (ota_core.area_um2 of `signoff run
-signoff/ota_core.toml`, CI run of 94b8b27). The rest is an estimate. Counted from the netlists by
-`scripts/area.py`, the channel holds 1,060 transistors with 1,985 um2 of gate area and 8,166 um2 of MIM
+signoff/ota_core.toml`, CI run of b6d18c6). The rest is an estimate. Counted from the netlists by
+`scripts/area.py`, the channel holds 1,054 transistors with 2,010 um2 of gate area and 8,166 um2 of MIM
 capacitance, of which the two Cs banks of 2.4 pF take about 2,330 um2 and the 1.5 pF across the OTA outputs
 751 um2.
 

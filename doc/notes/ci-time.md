@@ -83,3 +83,33 @@ CPU minutes), and the larger core in every transient: a record run takes 9.5 min
 run 8.1 against about 4. The calibration bench is cheaper than the 248 minutes of the earlier note, because it
 runs at the 1 ns step ceiling. On a 2-core machine this run would take about 3.6 hours, over its 120-minute
 limit, so the benches must get cheaper before the project moves to one.
+
+## The crossing rows met
+
+The whole CI run on a clean clone of b6d18c6 (the wide vbnc diode, the larger ibias mirror and the aux_p with
+L = 0.25 mirror cascodes) took 5,738 s (96 minutes) on 8 cores with an empty HOME, and `time -v` around `.ci/run`
+counted 41,741 s of user CPU (696 CPU minutes). It did not pass (README, Results). The table is read from the run
+folders as before; the model bench (3 runs) writes no deck of its own and is not in it, and the typ run, which
+ran into its 30-minute time-out, reads as 0.1 minutes because its folder holds only its deck and log.
+
+| Bench | Runs | Minutes a run | Longest | Minutes |
+|---|---|---|---|---|
+| cal | 27 | 8.9 | 10.4 | 241 |
+| cm_loop | 13 | 10.7 | 11.4 | 139 |
+| record | 7 | 13.4 | 14.8 | 94 |
+| startup | 3 | 14.8 | 15.1 | 45 |
+| loop | 3 | 9.4 | 9.5 | 28 |
+| noise | 3 | 7.0 | 18.0 | 21 |
+| settle | 3 | 4.2 | 4.4 | 13 |
+| ota_gain | 13 | 0.5 | 0.8 | 6 |
+| the rest (boost_loop, sampler, trim_dac, trim_step, comparator, vocm_loop, cosim_smoke) | 29 | | 1.1 | 8 |
+| typ | 1 | | at least 30 | at least 30 |
+| total of the table | | | | 625 |
+
+Every long bench ran 1.2 to 1.9 times longer a run than in the CI run of 94b8b27 (cm_loop 10.7 against 5.8
+minutes, record 13.4 against 9.5, startup 14.8 against 7.7), while the number of runs is the same. Two checks
+point away from the design: a start-up run at tt_27C_1v80 took 13.1 minutes with the bias and aux_p of cb83dbb
+and 13.5 minutes with those of b6d18c6, and a calibration run 7.2 and 7.0 minutes, each pair run side by side
+with `signoff sim` after the CI run; and cm_loop runs of the bias change alone took 7.9 minutes each, six at a
+time, against 8.7 for the final cells. The machine's own speed on the day was not measured, so the cause of the
+longer run is not known. The run is over the tenth that this change was allowed and over the 30-minute aim.

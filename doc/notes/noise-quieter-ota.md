@@ -2,8 +2,8 @@
 
 The first-cut channel gave 291 to 369 uV of differential output noise against the 200 uV stretch row (estimates
 from .noise on the channel-true noise bench, schematic, `doc/notes/noise-bench.md`). The plan aims at 150 uV at
-tt_27C_1v80 and 169 uV at every corner. The OTA now meets the row at every corner with the extracted core (162, 141 and 192 uV), and
-misses the plan's aims of 150 uV at tt and 169 uV at every corner.
+tt_27C_1v80 and 169 uV at every corner. The OTA now meets the row at every corner with the extracted core (164, 142 and 193 uV on
+the present cells), and misses the plan's aims of 150 uV at tt and 169 uV at every corner.
 
 ## What the OTA is now
 
@@ -26,25 +26,29 @@ the offset-binary trim DAC of c990b16), and the CI run's figure is in the datash
 
 ## Where the noise goes
 
-The split is from `signoff sim signoff/kethold.toml noise --corner CORNER` on cae2b29 with the extracted core,
-whose devices the bench groups by their gate nets. Every figure is an estimate from .noise, and the sampled part
-is the bottom-plate formula. The switches' and the 50 ohm source's lines are their shares of both .noise runs,
-so they overlap the sampled line.
+The split is from `signoff sim signoff/kethold.toml noise --corner CORNER --samples 0` with the extracted core
+on the cells that follow the CI run of b6d18c6 (vfold from one wide diode, the 3/1.5 ibias mirror, aux_p with
+L = 0.25 mirror cascodes), whose devices the bench groups by their gate nets. Every figure is an estimate from
+.noise, and the sampled part is the bottom-plate formula. The switches' and the 50 ohm source's lines are their
+shares of both .noise runs, so they overlap the sampled line. The first table of this section, on cae2b29, read
+162, 141 and 192 uV, with 86, 73 and 106 uV from the aux amplifiers: a vfold 17 mV lower at tt put 9 uV more of
+the aux noise through the sinks' drain conductance, and 8 mV of it was taken back
+(`doc/notes/ota-crossing-mismatch.md`).
 
 | Group | Budget at 27 C | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|
 | sampled (bottom-plate kT/C) | 75 uV | 62 uV | 53 uV | 73 uV |
 | input pair | 60 uV | 43 uV | 37 uV | 51 uV |
-| core sinks | 80 uV | 104 uV | 92 uV | 119 uV |
-| aux amplifiers | 40 uV | 86 uV | 73 uV | 106 uV |
+| core sinks | 80 uV | 103 uV | 90 uV | 119 uV |
+| aux amplifiers | 40 uV | 89 uV | 78 uV | 106 uV |
 | output sources and cascodes | 40 uV | 49 uV | 41 uV | 58 uV |
 | trim DAC at zero trim | 10 uV | 0.15 uV | 0.14 uV | 0.17 uV |
-| switches, both phases | | 55 uV | 47 uV | 65 uV |
+| switches, both phases | | 55 uV | 48 uV | 65 uV |
 | 50 ohm source | | 33 uV | 28 uV | 37 uV |
-| total | 140 uV | 162 uV | 141 uV | 192 uV |
+| total | 140 uV | 164 uV | 142 uV | 193 uV |
 
-The hold part is 150, 130 and 177 uV. Of the hold power 11 to 15 % lies below 1 MHz, and the devices' 1/f
-terms are 28 to 39 % of it, so flicker noise of the NMOS devices reaches well above 1 MHz. The sinks and the
+The hold part is 151, 132 and 178 uV. Of the hold power 11 to 15 % lies below 1 MHz, and the devices' 1/f
+terms are 28 to 38 % of it, so flicker noise of the NMOS devices reaches well above 1 MHz. The sinks and the
 aux amplifiers are still over their budget lines, and the ff corner is 1.18 times tt. The trim DAC puts no
 current on the folding nodes at zero trim. With 10 steps on one node the first-cut OTA saw 13.8 uV from it at
 tt (`doc/notes/trim-sign-magnitude.md`), which the quieter OTA's pair of twice the gm should about halve.
