@@ -291,10 +291,10 @@ row 25 was fixed.
      - high
      - The vbnc diode is one 1.15/3.6 device, as wide as the vfold replica units (now 1.15/1), so vfold is 322
        and 302 mV on slow and fast devices at 85 C and 1.62 V instead of 350 and 299 mV. The ibias mirror is
-       4/2 instead of 1/0.5, which narrowed the spread of vfold over 8 samples of the bias cell from 64 to 42
-       mV; the rest comes from the single tail replica unit, which is not changed. aux_p has L = 0.25 mirror
+       3/1.5 instead of 1/0.5 (at 4/2 it narrowed the spread of vfold over 8 samples of the bias cell from 64 to 42
+       mV); the rest comes from the single tail replica unit, which is not changed. aux_p has L = 0.25 mirror
        cascodes (gain 120 to 180 on fast devices) and a 24 um pair. The gain over mismatch there is 84.1 dB
-       on slow and 82.7 dB on fast devices (ota_gain, extracted core).
+       on slow and 82.7 dB on fast devices (ota_gain, extracted core, CI run of b6d18c6).
      - ``ota_gain_85C_1v62_mismatch`` and ``ota_headroom_85C_1v62_mismatch``, and
        ``doc/notes/ota-crossing-mismatch.md``.
    * - 26
@@ -322,7 +322,7 @@ row 25 was fixed.
        the vbpc feed 90 uA instead of 66 uA and the vocm buffer's output 112 uA instead of 100 uA, both
        through channel-length modulation at a larger Vds than the reference's.
      - medium
-     - The ibias mirror is 4/2. The vbpc feed is 4.95 units into three and three diode units at the earlier
+     - The ibias mirror is 3/1.5. The vbpc feed is 4.95 units into three and three diode units at the earlier
        density, and the buffer has nine output units, which pays for the 31 uA that the exact mirror added.
        The tail replica stays one unit, for the power; its spread is written down in the note.
      - ``power`` at tt_27C_1v80, ``ota_headroom_85C_1v62_mismatch``, ``vocm_pm`` and ``vocm_level``.

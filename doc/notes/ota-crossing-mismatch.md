@@ -47,8 +47,9 @@ kind, the aux amplifiers' gains and the nodes) showed three things.
    Vgs, the diode's and the replica's, so it follows the ratio of their feed currents. Over 8 fixed-seed
    samples of the bias cell alone vfold spread over 64 mV, and with ideal feed currents over 10 mV. The
    feeds come from vbp, whose reference was a pair of 1/0.5 NMOS units (the ibias mirror) and one 3/0.5
-   tail replica unit; in one sample the PMOS units carried 22 % less than nominal. The ibias mirror is now
-   4/2 (16 times the area at the same W/L), which took the spread to 42 mV. The tail replica unit, the rest
+   tail replica unit; in one sample the PMOS units carried 22 % less than nominal. The ibias mirror was made
+   4/2 (16 times the area at the same W/L), which took the spread to 42 mV, and is 3/1.5 since, because at 4/2
+   the noise bench's operating point did not converge at ss_m20C_1v62 (`doc/notes/ci-b6d18c6-failures.md`). The tail replica unit, the rest
    of it, is still one unit (see below).
 3. **The aux_p gain ran short on fast devices.** At ff_85C_1v98 with 85 C and 1.62 V the margins were
    reasonable but the gain was 81.4 dB: the aux_p gain was 120, set by its L = 0.18 mirror cascodes. At
