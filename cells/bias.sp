@@ -2,7 +2,7 @@
 .subckt bias ibias itrim vocm vcmi vbctrl vbp vbn vbpc vbnc vfold vsrc vdd vss
 
 * input diode
-XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L of the NMOS unit at 9 times its area: this pair sets every current of the OTA, and as 1/0.5 units its mismatch moved them all by up to 20 %; at 4/2 the noise bench's operating point did not converge at ss_m20C_1v62
+XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L of the NMOS unit at 9 times its area: this pair and the tail replica set every current of the OTA, and with 1/0.5 units here the PMOS units' current moved by up to 22 % over 8 samples; at 4/2 the noise bench's operating point did not converge at ss_m20C_1v62
 
 * tail reference, cascoded by a replica of the input pair
 XMvbpfeed vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=3 L=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XMin, copies ibias
@@ -14,7 +14,7 @@ XMvbnfeed1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=
 XMvbnfeed2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
 XMvbnfeed3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
 XMvbnfeed4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feed unit
-XMncasrep1 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ four units, 40 uA; L = 1 so that their Vgs rises with temperature, which takes a quarter off the slope of vfold
+XMncasrep1 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ four units, 40 uA; L = 1 took about a tenth off vfold's rise with temperature against L = 0.3 (the bias cell alone, ss, -20 to 85 C)
 XMncasrep2 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
 XMncasrep3 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
 XMncasrep4 vbn vbnc vfold vss sky130_fd_pr__nfet_01v8 W=1.15 L=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ vfold replica unit
