@@ -143,18 +143,18 @@ and over 4 mismatch samples, all met (doc/notes/ota-crossing-mismatch.md).
 
 ## Waveforms
 
-These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-25, on commit d1f1de8, with the bias and aux_p
-of before this change; they were not made again on the present cells,
+These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-25, on commit dcb604b, whose cells are those
+that follow the CI run of b6d18c6 (the ibias mirror at 3/1.5),
 with the extracted OTA core, made by `scripts/datasheet_plots.py` from the run folders of the settle, loop, cal
 and record benches.
 
 The settling transient shows the differential output through the hold phase after the -0.6 to +0.6 V step,
-with the 0.6 mV band and the read point 40 ns into hold. The run read 0.082 mV 20 ns into hold.
+with the 0.6 mV band and the read point 40 ns into hold. The run read 0.070 mV 20 ns into hold.
 
 ![Settling transient, settle bench](settle_transient.png)
 
-The hold loop crosses 0 dB at 88 MHz with 85.8 degrees of phase margin. The gain-boost loops cross near 210 MHz,
-and the folding-node pole sits near 1.75 GHz.
+The hold loop crosses 0 dB at 88.7 MHz with 85.7 degrees of phase margin. The gain-boost loops cross near 210 to
+225 MHz (CI run of b6d18c6), and the folding-node pole sits near 1.73 GHz.
 
 ![Hold-loop gain, loop bench](hold_loop_bode.png)
 
@@ -164,7 +164,7 @@ which with the half-step element on is exact zero trim.
 
 ![Calibration trace, cal bench](cal_trace.png)
 
-The record bench in that run gave 0.081 mV rms against an ideal sample-and-hold and 89.4 dB of SFDR.
+The record bench in that run gave 0.081 mV rms against an ideal sample-and-hold and 88.4 dB of SFDR.
 
 ![Spectrum of the 64 held samples, record bench](record_spectrum.png)
 
