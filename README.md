@@ -58,7 +58,8 @@ That run did not pass, and no later whole CI run was made. Three things failed:
   is not known. In the same run the cal, startup and settle runs took 1.3 to 1.9 times their earlier times while
   the cm_loop and record runs did not, and one start-up and one calibration run of the cells before this change,
   made beside the same runs of these cells, took as long as they did (`doc/notes/ci-time.md`). A typ run of the
-  tree that follows was started with `signoff sim` and is reported in the closing paragraph of that note.
+  tree that follows took 22.3 minutes with `signoff sim` and met its row (0.123 mV); the bench now allows 45
+  minutes a run.
 - The planted fault aux_p_inputs_swapped no longer applied, because the aux_p pair it edits had changed. Its
   patch now follows the cell.
 

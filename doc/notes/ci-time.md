@@ -113,3 +113,10 @@ and 13.5 minutes with those of b6d18c6, and a calibration run 7.2 and 7.0 minute
 with `signoff sim` after the CI run; and cm_loop runs of the bias change alone took 7.9 minutes each, six at a
 time, against 8.7 for the final cells. The machine's own speed on the day was not measured, so the cause of the
 longer run is not known. The run is over the tenth that this change was allowed and over the 30-minute aim.
+
+A typ run of the tree after that CI run (ibias mirror 3/1.5), started alone with `signoff sim
+signoff/kethold.toml typ --corner tt_27C_1v80 --samples 0` while up to six other runs shared the machine, took
+22.3 minutes and met its row (0.123 mV against 1 mV, code 31, SFDR 86.5 dB). A run of the whole channel is
+therefore close to the default 30-minute limit of a run whenever the cores are full, and the typ bench now
+allows 45 minutes. That is a longer time-out and not a weaker bench; making the run itself shorter is part of
+fitting CI on two cores, and no whole CI run was made with it.
