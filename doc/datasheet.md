@@ -110,7 +110,8 @@ it. The model bench simulates the sampler, ota_gain, settle, trim_step and noise
 the corner, takes the parameters from them, and compares the model's 64 held samples with the transistors'
 (doc/model.md). The tt and ff columns are from the CI run of b6d18c6. At ss_m20C_1v62 the bench gave no value in that run
 (its noise deck did not converge), and that column is from a `signoff sim` run of the model bench on 48e56b2,
-with the bias and aux_p of before this change.
+with the bias and aux_p of before this change. A `signoff sim` run at ss_m20C_1v62 on the present cells gave
+0.297 mV of agreement and 69.5 dB of model SNDR (`doc/model.md`).
 
 | Figure | tt_27C_1v80 | ss_m20C_1v62 (48e56b2) | ff_85C_1v98 | Unit |
 |---|---|---|---|---|

@@ -88,6 +88,12 @@ agree_rms_mv compares the model with the transistors, and the SNDR, SFDR and ENO
 
 The SNDR is set almost entirely by the noise term. At ff the noise estimate (192 uV) leaves 67.0 dB.
 
+After the change of the bias and aux_p that brought the OTA rows at 85 C and 1.62 V over mismatch in, the CI run
+of b6d18c6 gave agree_rms_mv 0.092 and 0.116 mV and an SNDR of 68.3 and 66.9 dB at tt and ff; at ss the bench gave
+no value, because the noise deck's operating point did not converge (`doc/notes/ci-b6d18c6-failures.md`). A
+`signoff sim` run of the model bench at ss_m20C_1v62 on the tree that follows (ibias mirror 3/1.5) gave 0.297 mV
+and 69.5 dB (SFDR 86.6 dB, ENOB 11.25, noise 142.4 uV, an estimate).
+
 ## Running it
 
 `make model-sndr` runs the bench at tt_27C_1v80, prints the SNDR, SFDR and ENOB of the model's 4096-point record
