@@ -30,8 +30,8 @@ core on the tree committed with this note:
 | ota_headroom_85C_1v62_mismatch, least of 4 | 67.7 mV | 60.7 mV |
 
 The CI run of b6d18c6 gave the same figures. With the ibias mirror at 3/1.5 after it, the same runs at
-ff_85C_1v98 gave 82.8 dB and 60.0 mV least over the 4 samples (83.4 dB and 92.7 mV nominal); ss_m20C_1v62 was not
-run again.
+ff_85C_1v98 gave 82.8 dB and 60.0 mV least over the 4 samples (83.4 dB and 92.7 mV nominal), and at
+ss_m20C_1v62 84.5 dB and 66.8 mV (86.1 dB and 88.0 mV nominal).
 
 ## What was wrong
 
