@@ -26,7 +26,8 @@ XMpcasb out casgate zb zb sky130_fd_pr__pfet_01v8 W=14.4 L=0.25 ad=4.176 as=4.17
 * cascode gate of its own
 * The output here is the core's NMOS cascode gate, near 1.2 V at ss 85 C and 1.62 V. With the
 * cascodes on vbpc the mirror and the cascode shared 70 mV of margin there, so the gate comes
-* from a diode that keeps zb about 0.1 V above the mirror's Vdsat at every corner.
+* from a diode. At the ends of the swing it keeps zb about 70 mV above the mirror's Vdsat on slow
+* devices at -20 C and 1.62 V, and about 100 mV at 85 C and 1.62 V (ota_gain).
 XMcasfeed casgate vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, 10 uA from vbn
 XMcasdiode casgate casgate vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sized so its Vsg exceeds that of the L = 0.25 cascodes by the mirror's Vdsat and about 70 mV at ss_m20C_1v62 (W = 4 left 17 to 29 mV once the cascodes went from L = 0.18 to 0.25), and leaves the cascodes about 85 mV on slow devices at 85 C and 1.62 V
 XCcasgate casgate vdd sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF to vdd holds the gate against the output swing through Cgd

@@ -88,12 +88,12 @@ def test_caps_are_read(tmp_path):
 
 
 # missing or garbled inputs of both readers of the bench's text files
-BAD_FILES = [("caps", "temp_c = 27\ncs_f = 1.2e-12\n"), ("caps", "temp_c = 27\ncs_f = 1.2x-12\ncb_f = 1e-13\n"),
-             ("caps", "temp_c = 27\ncs_f = nan\ncb_f = 1e-13\n"),
-             ("spectrum", ""), ("spectrum", " frequency  v(out) \n 1e3 1e-9 \n 1e4 1e-9 \n"),
-             ("spectrum", " frequency  onoise_spectrum \n 1e3 1e-9 \n 1e4 1x-9 \n"),
-             ("spectrum", " frequency  onoise_spectrum \n 1e4 1e-9 \n 1e3 1e-9 \n"),
-             ("spectrum", " frequency  onoise_spectrum \n 1e3 1e-9 \n")]
+BAD_FILES = [(noise.read_caps, "temp_c = 27\ncs_f = 1.2e-12\n"), (noise.read_caps, "temp_c = 27\ncs_f = 1.2x-12\ncb_f = 1e-13\n"),
+             (noise.read_caps, "temp_c = 27\ncs_f = nan\ncb_f = 1e-13\n"),
+             (noise.read_spectrum, ""), (noise.read_spectrum, " frequency  v(out) \n 1e3 1e-9 \n 1e4 1e-9 \n"),
+             (noise.read_spectrum, " frequency  onoise_spectrum \n 1e3 1e-9 \n 1e4 1x-9 \n"),
+             (noise.read_spectrum, " frequency  onoise_spectrum \n 1e4 1e-9 \n 1e3 1e-9 \n"),
+             (noise.read_spectrum, " frequency  onoise_spectrum \n 1e3 1e-9 \n")]
 
 
 @pytest.mark.parametrize("reader, text", BAD_FILES)
@@ -101,7 +101,7 @@ def test_missing_or_garbled_file_fails(tmp_path, reader, text):
     path = tmp_path / "in.txt"
     path.write_text(text)
     with pytest.raises(RecordError):
-        {"caps": noise.read_caps, "spectrum": noise.read_spectrum}[reader](path)
+        reader(path)
 
 
 def test_missing_caps_file_fails(tmp_path):
