@@ -122,7 +122,9 @@ save vdd outp outn outpa outna ctrl vocm vbctrl inp inn vcmi xsp.xflip.g xsn.xfl
 + ncasp ncaspa ncasn pcasp pcaspa pcasn foldp foldn Vinjf#branch Vinjs#branch
 
 * settle the SC-CMFB
-tran 0.1n 3.08u
+* A 0.5 ns step ceiling instead of the 0.1 ns that tran's step gave by default runs in a quarter of the time and
+* gives the same margin, crossover and boost window (doc/notes/ci-time.md).
+tran 0.1n 3.08u 0 0.5n
 let gpv = v(xsp.xflip.g) - v(outp)
 let gnv = v(xsn.xflip.g) - v(outn)
 
