@@ -31,8 +31,9 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(done) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)
-* A 1 ns step ceiling halves the run time and moves the calibrated offsets by under 1 uV (doc/notes/ci-time.md).
-tran 0.05n 7.3u 0 1n
+* A 2 ns step ceiling gives the same codes and done times as 1 ns and moves the calibrated offsets by under
+* 0.2 uV, in 74 % (tt) to 95 % (ss) of the time; 1 ns had halved the time of 0.2 ns (doc/notes/ci-time.md).
+tran 0.05n 7.3u 0 2n
 
 * held outputs and OTA inputs late in a hold phase, before enable and four cycles after done
 let vod = v(outp) - v(outn)

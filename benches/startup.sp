@@ -39,7 +39,9 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(clk_src) v(outp) v(outn) v(vcm) v(xdut.vcmi) v(xdut.ctrl) v(xdut.foldp) v(xdut.foldn) v(xdut.xota.srcp) v(xdut.xota.srcn) v(xdut.xota.ncasp) v(xdut.xota.pcasp)
-tran 0.05n 6u 0 0.2n
+* The start-up time is read once a cycle, 1 ns before each rising clock edge, so a 1 ns step ceiling is enough:
+* it gives the same settle_us as 0.2 ns at the three corners in about 60 % of the time (doc/notes/ci-time.md).
+tran 0.05n 6u 0 1n
 let clk_src = v(clk_src)
 let ocm = (v(outp) + v(outn)) / 2
 let vocm = v(vcm)
