@@ -30,6 +30,11 @@ Xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .save v(en) v(strobe) v(cmp)
 
 .control
+* With an XSPICE A device in the circuit (the logic's bridges and d_cosim) ngspice lowers trtol from 7 to 1 for
+* the whole circuit, so this bench stepped far more finely than the record, settle and start-up benches. xtrtol
+* keeps the default of those benches: the same codes at every corner and sample tried, OTA offsets within 2.2 uV
+* and channel offsets within 6.6 uV, in about 60 % of the time (doc/notes/ci-time.md).
+set xtrtol=7
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(done) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)
 * A 2 ns step ceiling gives the same codes and done times as 1 ns and moves the calibrated offsets by under
 * 0.2 uV, in 74 % (tt) to 95 % (ss) of the time; 1 ns had halved the time of 0.2 ns (doc/notes/ci-time.md).

@@ -120,3 +120,40 @@ signoff/kethold.toml typ --corner tt_27C_1v80 --samples 0` while up to six other
 therefore close to the default 30-minute limit of a run whenever the cores are full, and the typ bench now
 allows 45 minutes. That is a longer time-out and not a weaker bench; making the run itself shorter is part of
 fitting CI on two cores, and no whole CI run was made with it.
+
+## Step ceilings
+
+The landing CI run of 7a1949b passed in 4,066 s (68 minutes), over the tenth that the quieter OTA was allowed
+against the 47.6 minutes of 292f019. Four benches ran at a finer time step than their figures need. Each change
+below was checked with `signoff sim` on the extracted core, one bench at one corner, the old and the new deck side
+by side with up to eight runs sharing the machine; the times are of one run.
+
+| Bench and corner | Step ceiling | Figures, old and new | Seconds a run, old and new |
+|---|---|---|---|
+| loop, tt_27C_1v80 | 0.1 ns (tran's default) to 0.5 ns | pm_deg 85.743 and 85.743, fc_mhz 88.767 and 88.767, boost_window 2.3713 and 2.371 | 445, 119 |
+| cm_loop, ss_m20C_1v62 at 85 C and 1.62 V | 0.1 ns to 0.5 ns | ocm_error_mv 6.268 and 6.279, pm_deg 86.561 and 86.562, headroom_mv 87.955 and 87.955 | 429, 108 |
+| cm_loop, ff_85C_1v98 at 85 C and 1.62 V, nominal and 4 samples | 0.5 ns | headroom_mv 92.65 nominal and 59.97 least, against 92.7 and 60.0 at 0.1 ns in an earlier run | 100 to 135 |
+| cal, tt_27C_1v80 | 1 ns to 2 ns | code 31 and 31, done_us 5.2903 and 5.2903, ota_offset_after_mv 0.00010 and 0.00005 | 488, 361 |
+| cal, ss_m20C_1v62, nominal and 2 samples | 1 ns to 2 ns | codes 31, 33 to 45 in both, ota_offset_after_mv 0.18133 to 0.20468 and 0.18116 to 0.20470 | 414 to 470, 409 to 435 |
+| startup, ss_m20C_1v62 | 0.2 ns to 1 ns | settle_us 1.3991 and 1.3991 | 640, 406 |
+| startup, ff_85C_1v98 | 0.2 ns to 1 ns | settle_us 1.2991 and 1.2991 | 572, 279 |
+| startup, tt_27C_1v80 | 1 ns | settle_us 1.2991, as in the CI run of b6d18c6 | 336 |
+
+The loop and cm_loop transients only settle the clocked CMFB before the .ac and .op analyses, and their tran
+line had no ceiling of its own, so ngspice stepped at most 0.1 ns (its tran step) through 3.08 us. cm_loop no
+longer prints the CMFB switch's residual in one nanosecond of a refresh phase (ctrl_switch_residual_mv, no row
+and used nowhere): at 0.5 ns it read 0.34 mV against 0.001 mV at 0.1 ns, because the coarser step does not
+resolve that nanosecond, while the running common mode that the rows read moved by 0.01 mV. The start-up time
+is read once a cycle, 1 ns before each rising clock edge, so a 1 ns ceiling resolves what it reads; the deck
+keeps its reltol of 1e-4 (`doc/notes/startup-vocm.md`).
+
+Tried and not taken: KLU in cm_loop (a run at 0.5 or 1 ns did not finish in 12 minutes, against 2 minutes
+without it), KLU in loop (90 s at 1 ns but 149 s at 0.5 ns, against 119 s without it), Gear integration in cal
+(510 s at tt and 549 s at ss against 361 and about 435 s with the trapezoidal rule) and in record (still running
+after 11 minutes against 649 s, stopped), and a 2 ns ceiling in startup (the same 1.3991 us in 360 s at ss,
+left at 1 ns so that the step stays within the read's nanosecond). The record, typ and settle benches keep their
+0.2 ns ceiling, since at 1 ns the record's SFDR moved from 87.4 to 93.9 dB (above).
+
+signoff starts the runs in the order of the rows (the locked rows first, then the project's), not of the benches
+in the configuration (which now lists the channel benches longest first), so the typ run starts only after the
+calibration runs of the offset row.
