@@ -311,6 +311,8 @@ def main(argv=None):
     parser.add_argument("--date", required=True, help="date of the run, printed on each figure")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     parser.add_argument("--only", nargs="+", choices=[bench for bench, *_ in PLOTS])
+    parser.add_argument("--source", default="make plots",
+                        help="the run that made the folder, printed on each figure (default: make plots)")
     arguments = parser.parse_args(argv)
 
     out = Path(arguments.out)
@@ -321,7 +323,7 @@ def main(argv=None):
         if arguments.only and bench not in arguments.only:
             continue
         note = (f"scripts/datasheet_plots.py, bench {bench}, {arguments.corner}, extracted OTA core, "
-                f"make plots of {arguments.date}")
+                f"{arguments.source}, {arguments.date}")
         try:
             marks = plot(run_file(arguments.run, bench, arguments.corner, data), out / png, note)
         except (PlotError, RecordError) as error:

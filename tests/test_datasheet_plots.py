@@ -187,6 +187,19 @@ def test_command_line_writes_every_figure(tmp_path, capsys):
         assert (out / f"{name}.png").stat().st_size > 5000
 
 
+def test_each_figure_names_the_run_that_made_it(tmp_path, monkeypatch):
+    run = write_run(tmp_path / "run")
+    notes = []
+    finish = plots.finish
+    monkeypatch.setattr(plots, "finish", lambda figure, out, note: (notes.append(note), finish(figure, out, note)))
+    assert plots.main([str(run), "--date", "2000-01-01", "--out", str(tmp_path), "--only", "loop", "cal"]) == 0
+    assert notes and all(note.endswith("make plots, 2000-01-01") for note in notes)
+    notes.clear()
+    assert plots.main([str(run), "--date", "2000-01-02", "--out", str(tmp_path), "--only", "loop",
+                       "--source", "CI run of abc1234"]) == 0
+    assert notes == [notes[0]] and notes[0].endswith("CI run of abc1234, 2000-01-02")
+
+
 def test_missing_file_fails(tmp_path, capsys):
     run = write_run(tmp_path / "run")
     (run / "spec" / "loop" / CORNER / "loop.txt").unlink()

@@ -3,14 +3,12 @@
 kethold is a 10 MS/s fully differential sample-and-hold with start-up offset calibration, for the ADC of one
 receive channel of a wearable ultrasound patch, on SKY130. This sheet describes the transistor design with its
 OTA core drawn. Unless a paragraph says otherwise, every figure comes from `signoff run signoff/kethold.toml` in
-the CI run of commit b6d18c6 (96 minutes for the whole of CI on 8 cores), which did not pass: the noise
-bench's operating point did not converge at ss_m20C_1v62, the typ bench ran past its time-out and one planted
-fault no longer applied (README, Results). Figures of benches that hold the OTA
+the CI run of commit aba8361, which passed (SIGNOFF PASS, 57.0 minutes for the whole of CI on 8 cores; README,
+Results). Figures of benches that hold the OTA
 core are from its extracted netlist, with every other block as its schematic with junction areas and estimated
 wire loads. The trim DAC, comparator, switch and vocm buffer figures are from the schematic alone. The
 behavioural model's figures come from the model bench of the same run, with its parameters simulated at each
-corner on the extracted core. The ibias mirror of that commit was 4/2; it is 3/1.5 since, for the noise bench's
-operating point, and the noise figures below at ss_m20C_1v62 come from `signoff sim` on that tree.
+corner on the extracted core.
 
 ## Ports
 
@@ -52,51 +50,51 @@ en, 5.29 us after it in the cal bench at ss_m20C_1v62.
 
 | Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit | View |
 |---|---|---|---|---|---|---|
-| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0001 | 0.0003 | 0.0006 | mV | extracted core |
-| Settling error 20 ns into the hold, the same step | at most 0.6 | 0.070 | 0.218 | 0.034 | mV | extracted core |
-| OTA DC gain, least over +-0.3 V per side | at least 80 | 93.7 | 93.5 | 89.3 | dB | extracted core |
-| OTA DC gain at 85 C and 1.62 V, nominal devices | at least 80 | | 86.0 | 83.3 | dB | extracted core |
-| OTA DC gain at 85 C and 1.62 V, least of 4 mismatch samples | at least 80 | | 84.1 | 82.7 | dB | extracted core |
+| Settling error 40 ns into a 500 ns hold, -0.6 to +0.6 V step | at most 0.6 | 0.0007 | 0.0003 | 0.0009 | mV | extracted core |
+| Settling error 20 ns into the hold, the same step | at most 0.6 | 0.070 | 0.231 | 0.034 | mV | extracted core |
+| OTA DC gain, least over +-0.3 V per side | at least 80 | 93.7 | 93.6 | 89.3 | dB | extracted core |
+| OTA DC gain at 85 C and 1.62 V, nominal devices | at least 80 | | 86.1 | 83.4 | dB | extracted core |
+| OTA DC gain at 85 C and 1.62 V, least of 4 mismatch samples | at least 80 | | 84.5 | 82.8 | dB | extracted core |
 | Hold-loop phase margin | at least 60 | 85.7 | 85.8 | 85.5 | deg | extracted core |
-| Hold-loop crossover | | 88.9 | 88.1 | 89.5 | MHz | extracted core |
-| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 225, 211 | 230, 208 | 214, 208 | MHz | extracted core |
-| Folding-node and PMOS cascode-source poles without the boost | | 1,734, 1,650 | 1,558, 1,498 | 1,778, 1,670 | MHz | extracted core |
+| Hold-loop crossover | | 88.8 | 87.7 | 89.6 | MHz | extracted core |
+| Gain-boost crossovers, aux_p and aux_n, in the hold loop | | 224, 210 | 229, 207 | 215, 208 | MHz | extracted core |
+| Folding-node and PMOS cascode-source poles without the boost | | 1,733, 1,649 | 1,555, 1,495 | 1,778, 1,671 | MHz | extracted core |
 | Gain-boost loop phase margin, worse loop over the swing | at least 60 | 67.7 | 69.0 | 67.4 | deg | extracted core |
 | CMFB loop phase margin | at least 60 | 85.1 | 86.1 | 84.8 | deg | extracted core |
 | vocm buffer loop phase margin | at least 60 | 75.8 | 69.8 | 86.1 | deg | schematic |
-| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 87.3 | 82.7 | 84.2 | dB | extracted core |
-| Held-sample error against an ideal sample-and-hold | at most 1 | 0.083 | 0.117 | 0.106 | mV rms | extracted core |
-| Sampling instant after the falling clock edge, fitted | | -0.098 | -0.057 | -0.124 | ns | extracted core |
-| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.33 | 0.23 | 0.30 | mV | extracted core |
+| SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 88.4 | 84.6 | 84.2 | dB | extracted core |
+| Held-sample error against an ideal sample-and-hold | at most 1 | 0.081 | 0.118 | 0.099 | mV rms | extracted core |
+| Sampling instant after the falling clock edge, fitted | | -0.098 | -0.056 | -0.123 | ns | extracted core |
+| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.34 | 0.24 | 0.31 | mV | extracted core |
 | Calibration time from en | at most 10 | 5.29 | 5.29 | 5.29 | us | extracted core |
 | Trim step at the OTA input | at most 0.8 | 0.60 | 0.52 | 0.69 | mV | extracted core |
 | Running output common mode against vdd/2 | at most 25 | 10.8 | 4.5 | 15.4 | mV | extracted core |
-| vocm against vdd/2 | at most 25 | 0.10 | 0.67 | 0.10 | mV | extracted core |
-| Least Vds - Vdsat in the OTA, in hold | at least 50 | 91.6 | 72.0 | 100.5 | mV | extracted core |
-| Least Vds - Vdsat at 85 C and 1.62 V, nominal and least of 4 mismatch samples | at least 50 | | 86.4, 67.7 | 92.6, 60.7 | mV | extracted core |
-| Power at 10 MS/s | at most 5 (tt) | 2.98 | 2.61 | 3.48 | mW | extracted core |
-| Output noise, estimate (stretch) | at most 200 | 164 | 142 (signoff sim, see above) | 193 | uV rms | extracted core |
+| vocm against vdd/2 | at most 25 | 0.10 | 0.66 | 0.09 | mV | extracted core |
+| Least Vds - Vdsat in the OTA, in hold | at least 50 | 91.4 | 71.9 | 100.4 | mV | extracted core |
+| Least Vds - Vdsat at 85 C and 1.62 V, nominal and least of 4 mismatch samples | at least 50 | | 88.0, 66.8 | 92.7, 60.0 | mV | extracted core |
+| Power at 10 MS/s | at most 5 (tt) | 2.97 | 2.59 | 3.48 | mW | extracted core |
+| Output noise, estimate (stretch) | at most 200 | 164 | 142 | 193 | uV rms | extracted core |
 | Start-up after a 1 us supply ramp | at most 2 | 1.30 | 1.40 | 1.30 | us | extracted core |
 
 The limits without a source in the specification (the boost window, common-mode levels, headroom, trim step,
 settling 20 ns into the hold and vocm margin) are the project's own rows. The gain-boost crossovers lie between
 the hold loop's crossover and the poles of the nodes that their loops hold at every corner, at least 2.30 times
 the former (row boost_window). The settling error is read from two values that the bench resolves to 0.1 uV.
-SFDR over 4 mismatch samples at tt_27C_1v80 was 85.9 to 89.7 dB. At 85 C and 1.62 V over 4 mismatch samples the
-OTA's gain is at least 82.7 dB and its headroom at least 60.7 mV, since vfold comes from one wide diode and aux_p
+SFDR over 4 mismatch samples at tt_27C_1v80 was 83.9 to 88.9 dB. At 85 C and 1.62 V over 4 mismatch samples the
+OTA's gain is at least 82.8 dB and its headroom at least 59.97 mV, since vfold comes from one wide diode and aux_p
 has longer mirror cascodes (doc/notes/ota-crossing-mismatch.md).
 
-The typ bench, the whole channel at tt_27C_1v80 with the tone on through calibration, gave no value in this run
-(time-out). In the CI run of 94b8b27, with the bias and aux_p of before this change, it held its 64 samples within
-0.132 mV rms of an ideal sample-and-hold, with 84.2 dB of SFDR. The channel's output offset was 0.90 to 8.12 mV
-before trim and 0.015 to 0.39 mV after, over the 24 mismatch samples of this run's cal bench.
+The typ bench, the whole channel at tt_27C_1v80 with the tone on through calibration, held its 64 samples within
+0.123 mV rms of an ideal sample-and-hold, with 86.5 dB of SFDR, after the search found code 31. The channel's
+output offset was 0.89 to 8.16 mV before trim and 0.030 to 0.38 mV after, over the 24 mismatch samples of this
+run's cal bench.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The hold part comes from a
 .noise run of the channel in hold, with the switches as their on-state devices, and the sampled part from the
 charge that bottom-plate sampling freezes on Cs, kT (Cs + Cb) / Cs^2 per side with Cs and Cb measured in the
 deck. The core's sinks and the aux amplifiers give most of it (doc/notes/noise-quieter-ota.md).
 
-![Spectrum of the 64 held samples of the typ bench after calibration, CI run of 94b8b27, extracted OTA core](typ_spectrum.png)
+![Spectrum of the 64 held samples of the typ bench after calibration, CI run of aba8361, extracted OTA core](typ_spectrum.png)
 
 ## Behavioural model
 
@@ -108,23 +106,20 @@ with the DC gain A, feedback factor beta, time constant tau, hold time t_h, thir
 v_res and noise n, and it answers the calibration logic's strobes so that `rtl/cal_sar.sv` runs its search against
 it. The model bench simulates the sampler, ota_gain, settle, trim_step and noise decks and the transistor record at
 the corner, takes the parameters from them, and compares the model's 64 held samples with the transistors'
-(doc/model.md). The tt and ff columns are from the CI run of b6d18c6. At ss_m20C_1v62 the bench gave no value in that run
-(its noise deck did not converge), and that column is from a `signoff sim` run of the model bench on 48e56b2,
-with the bias and aux_p of before this change. A `signoff sim` run at ss_m20C_1v62 on the present cells gave
-0.297 mV of agreement and 69.5 dB of model SNDR (`doc/model.md`).
+(doc/model.md). The table is from the CI run of aba8361.
 
-| Figure | tt_27C_1v80 | ss_m20C_1v62 (48e56b2) | ff_85C_1v98 | Unit |
+| Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
 |---|---|---|---|---|
-| Model against the transistors, rms | 0.092 | 0.291 | 0.116 | mV |
-| SNDR of the model, 4096 points, noise on | 68.3 | 69.6 | 66.9 | dB |
-| SFDR of the model | 92.7 | 94.0 | 89.8 | dB |
-| ENOB of the model | 11.06 | 11.28 | 10.82 | bit |
-| gain_db (ota_gain) | 93.74 | 92.65 | 89.30 | dB |
+| Model against the transistors, rms | 0.081 | 0.297 | 0.101 | mV |
+| SNDR of the model, 4096 points, noise on | 68.3 | 69.5 | 66.9 | dB |
+| SFDR of the model | 92.7 | 86.6 | 91.3 | dB |
+| ENOB of the model | 11.06 | 11.25 | 10.82 | bit |
+| gain_db (ota_gain) | 93.75 | 93.58 | 89.30 | dB |
 | beta (sampler) | 0.9532 | 0.9534 | 0.9530 | |
-| tau_ns (settle) | 1.676 | 1.721 | 1.664 | ns |
-| trim_step_mv (trim_step) | 0.601 | 0.510 | 0.694 | mV |
-| a3 (record) | 5.7e-5 | -6.7e-5 | 2.6e-4 | V/V^3 |
-| noise_uv (noise, estimate) | 164 | 141 | 193 | uV |
+| tau_ns (settle) | 1.679 | 1.669 | 1.664 | ns |
+| trim_step_mv (trim_step) | 0.601 | 0.517 | 0.694 | mV |
+| a3 (record) | -1.5e-4 | 4.6e-4 | 1.1e-4 | V/V^3 |
+| noise_uv (noise, estimate) | 164 | 142 | 193 | uV |
 | sample_delay_ns (sampler) | -0.102 | -0.076 | -0.126 | ns |
 
 The model's SNDR is set almost entirely by the noise estimate. Most of the disagreement with the transistors
@@ -144,10 +139,9 @@ and over 4 mismatch samples, all met (doc/notes/ota-crossing-mismatch.md).
 
 ## Waveforms
 
-These plots come from one `make plots` run at tt_27C_1v80 on 2026-12-25, on commit dcb604b, whose cells are those
-that follow the CI run of b6d18c6 (the ibias mirror at 3/1.5),
-with the extracted OTA core, made by `scripts/datasheet_plots.py` from the run folders of the settle, loop, cal
-and record benches.
+These plots come from the run folders of the settle, loop, cal and record benches at tt_27C_1v80 in the CI run
+of aba8361, with the extracted OTA core, drawn by `scripts/datasheet_plots.py` (`make plots` draws the same
+figures from a `signoff sim` run of those benches).
 
 The settling transient shows the differential output through the hold phase after the -0.6 to +0.6 V step,
 with the 0.6 mV band and the read point 40 ns into hold. The run read 0.070 mV 20 ns into hold.
@@ -155,7 +149,7 @@ with the 0.6 mV band and the read point 40 ns into hold. The run read 0.070 mV 2
 ![Settling transient, settle bench](settle_transient.png)
 
 The hold loop crosses 0 dB at 88.7 MHz with 85.7 degrees of phase margin. The gain-boost loops cross near 210 to
-225 MHz (CI run of b6d18c6), and the folding-node pole sits near 1.73 GHz.
+224 MHz, and the folding-node pole sits near 1.73 GHz.
 
 ![Hold-loop gain, loop bench](hold_loop_bode.png)
 
@@ -172,7 +166,7 @@ The record bench in that run gave 0.081 mV rms against an ideal sample-and-hold 
 ## Area
 
 Only the OTA core is drawn so far: 44.38 by 53.13 um, 2,358 um2 (ota_core.area_um2 of `signoff run
-signoff/ota_core.toml`, CI run of b6d18c6). The rest is an estimate. Counted from the netlists by
+signoff/ota_core.toml`, CI run of aba8361). The rest is an estimate. Counted from the netlists by
 `scripts/area.py`, the channel holds 1,054 transistors with 2,010 um2 of gate area and 8,166 um2 of MIM
 capacitance, of which the two Cs banks of 2.4 pF take about 2,330 um2 and the 1.5 pF across the OTA outputs
 751 um2.

@@ -89,10 +89,13 @@ agree_rms_mv compares the model with the transistors, and the SNDR, SFDR and ENO
 The SNDR is set almost entirely by the noise term. At ff the noise estimate (192 uV) leaves 67.0 dB.
 
 After the change of the bias and aux_p that brought the OTA rows at 85 C and 1.62 V over mismatch in, the CI run
-of b6d18c6 gave agree_rms_mv 0.092 and 0.116 mV and an SNDR of 68.3 and 66.9 dB at tt and ff; at ss the bench gave
-no value, because the noise deck's operating point did not converge (`doc/notes/ci-b6d18c6-failures.md`). A
-`signoff sim` run of the model bench at ss_m20C_1v62 on the tree that follows (ibias mirror 3/1.5) gave 0.297 mV
-and 69.5 dB (SFDR 86.6 dB, ENOB 11.25, noise 142.4 uV, an estimate).
+of aba8361 (extracted core, a whole CI run that passed) gave, at tt, ss and ff: agree_rms_mv 0.081, 0.297 and
+0.101 mV; sndr_db 68.3, 69.5 and 66.9 dB; sfdr_db 92.7, 86.6 and 91.3 dB; enob 11.06, 11.25 and 10.82; gain_db
+93.75, 93.58 and 89.30; tau_ns 1.679, 1.669 and 1.664; a3 -1.5e-4, 4.6e-4 and 1.1e-4; noise_uv 163.8, 142.4 and
+192.6 (estimates); and search code 31 at each. The bench reported 21 to 24 minutes of CPU a corner with eight runs
+sharing the machine. The ss agreement, 0.297 mV, is the largest of the three, and there the sampler bench's
+instant (-0.076 ns) is 20 ps earlier than the one fitted to the record (-0.056 ns), also the largest gap of the
+three (`doc/notes/model-sample-instant.md`).
 
 ## Running it
 

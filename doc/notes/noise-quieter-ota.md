@@ -2,8 +2,8 @@
 
 The first-cut channel gave 291 to 369 uV of differential output noise against the 200 uV stretch row (estimates
 from .noise on the channel-true noise bench, schematic, `doc/notes/noise-bench.md`). The plan aims at 150 uV at
-tt_27C_1v80 and 169 uV at every corner. The OTA now meets the row at every corner with the extracted core (164, 142 and 193 uV on
-the present cells), and misses the plan's aims of 150 uV at tt and 169 uV at every corner.
+tt_27C_1v80 and 169 uV at every corner. The OTA now meets the row at every corner with the extracted core (163.8, 142.4 and 192.6
+uV in the CI run of aba8361, estimates), and misses the plan's aims of 150 uV at tt and 169 uV at every corner.
 
 ## What the OTA is now
 
