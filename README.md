@@ -38,8 +38,8 @@ every channel bench that holds the core simulates its extracted netlist.
 ## Results
 
 The table is `spec/table.md` of the CI run of `signoff run signoff/kethold.toml` on commit aba8361, which passed:
-SIGNOFF PASS for kethold and for ota_core, with signoff/pending empty. The whole of CI took 57.0 minutes on 8 cores
-(`doc/notes/ci-time.md`). The rows are at the corners tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, and over
+SIGNOFF PASS for kethold and for ota_core, with signoff/pending empty. The whole of CI took 57.0 minutes on 8 cores;
+a second whole CI run of the same commit passed in 47.7 minutes with the same figures (`doc/notes/ci-time.md`). The rows are at the corners tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, and over
 fixed-seed mismatch samples where a row says so. The View column says what was simulated. In rows marked
 "extracted core" the bench holds the OTA core, and the core is its extracted netlist from the drawn layout while
 every other block is its schematic with junction areas and estimated wire loads. Rows marked "schematic" hold no

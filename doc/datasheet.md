@@ -3,8 +3,8 @@
 kethold is a 10 MS/s fully differential sample-and-hold with start-up offset calibration, for the ADC of one
 receive channel of a wearable ultrasound patch, on SKY130. This sheet describes the transistor design with its
 OTA core drawn. Unless a paragraph says otherwise, every figure comes from `signoff run signoff/kethold.toml` in
-the CI run of commit aba8361, which passed (SIGNOFF PASS, 57.0 minutes for the whole of CI on 8 cores; README,
-Results). Figures of benches that hold the OTA
+the CI run of commit aba8361, which passed (SIGNOFF PASS, 57.0 minutes for the whole of CI on 8 cores, and 47.7
+minutes with the same figures in a second run of the same commit; README, Results). Figures of benches that hold the OTA
 core are from its extracted netlist, with every other block as its schematic with junction areas and estimated
 wire loads. The trim DAC, comparator, switch and vocm buffer figures are from the schematic alone. The
 behavioural model's figures come from the model bench of the same run, with its parameters simulated at each

@@ -216,8 +216,29 @@ cause is not known; nothing else of ours ran beside it. The typ run started 20.1
 (28.6 before) and ended last, at 55.0 minutes. Listing the runs of the CI run of f10773c on eight slots in the
 new order, with each cal run at 0.6 times its length, gives 45.7 minutes of `signoff run`, against 58.4 as run.
 
-The quieter OTA was allowed a tenth over the 47.6 minutes of 292f019, 52.4 minutes. This run, at 57.0 minutes,
-is over it by 4.6 minutes, on a machine that ran the unchanged benches a third slower than in the run an hour
-before it; on eight cores the whole run is now bound by the typ run, which starts after the 27 calibration runs
-and runs alone at the end. On a 2-core machine 419 CPU minutes would take about 3.5 hours, still over the
-120-minute limit there; the 200 CPU minutes that the plan aims at are still far.
+A second whole CI run of the same commit, on a clean clone with an empty HOME, started as soon as the first had
+ended, passed in 2,864 s (47.7 minutes) with 21,551 s of user CPU (359 CPU minutes). Its values.csv is the same
+as the first run's in every row, corner and sample. Its runs, read from the run folders as above:
+
+| Bench | Runs | Minutes a run | Longest | Minutes |
+|---|---|---|---|---|
+| cal | 27 | 3.7 | 5.6 | 99 |
+| record | 7 | 12.4 | 13.3 | 87 |
+| model | 3 | 17.7 | 18.9 | 53 |
+| cm_loop | 13 | 2.6 | 4.0 | 33 |
+| typ | 1 | 25.3 | 25.3 | 25 |
+| startup | 3 | 6.8 | 7.5 | 20 |
+| settle | 3 | 4.7 | 5.1 | 14 |
+| loop | 3 | 2.9 | 3.0 | 9 |
+| ota_gain | 13 | 0.4 | 1.3 | 6 |
+| the rest (noise, boost_loop, sampler, trim_dac, flow, trim_step, comparator, vocm_loop, logic, cosim_smoke) | 34 | | 2.1 | 13 |
+| total | | | | 359 |
+
+The typ run started 20.6 minutes into `signoff run` and ended last, at 45.9 minutes.
+
+The quieter OTA was allowed a tenth over the 47.6 minutes of 292f019, 52.4 minutes. The second run, 47.7 minutes,
+is within it; the first, 57.0 minutes, is over it by 4.6 minutes on a machine that ran the unchanged benches a
+third slower than in the run an hour before it. On eight cores the whole run is now bound by the typ run, which
+starts after the 27 calibration runs and runs alone at the end. On a 2-core machine 359 to 419 CPU minutes would
+take 3 to 3.5 hours, still over the 120-minute limit there; the 200 CPU minutes that the plan aims at are still
+far, and the record, model and typ benches (165 CPU minutes in the second run) are now the largest part.
