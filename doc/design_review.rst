@@ -326,6 +326,12 @@ row 25 was fixed.
        density, and the buffer has nine output units, which pays for the 31 uA that the exact mirror added.
        The tail replica stays one unit, for the power; its spread is written down in the note.
      - ``power`` at tt_27C_1v80, ``ota_headroom_85C_1v62_mismatch``, ``vocm_pm`` and ``vocm_level``.
+   * - 29
+     - The datasheet gave the calibrated offset without its condition, left unsaid that en must start low, and
+       its crossings page read as the present cells'.
+     - low
+     - Each is now stated there.
+     - No bench, documents only.
 
 What the reviewer worked through and found sound, from its own runs on a copy of the changed cells: headroom at
 +-0.3 V per side (72.6 mV least at ss_m20C_1v62, 46 mV at ff with 85 C and 1.62 V in the tail replica, which was

@@ -24,7 +24,8 @@ corner on the extracted core.
 | cmp | output | comparator decision, to the calibration logic |
 
 The calibration logic `cal_sar` adds en (input, asynchronous to clk, low holds it in reset at zero trim, code 31
-with the half-step element on) and done (output, calibration finished).
+with the half-step element on) and done (output, calibration finished). en must be held low until vdd and clk
+are up, because the logic has no power-on reset. Each rise of en then runs one calibration.
 
 ## Operation
 
@@ -44,7 +45,8 @@ foldn during the search, so every decision threshold lies half a step between tw
 in reset and after done, which moves the trim half a step up, so the final levels include zero and the kept code
 rounds to the nearest step. en reaches the search through a two-flop synchronizer, which its fall clears at once,
 so the search starts two cycles after en rises and takes 50 cycles more. done rises on the 53rd clock edge after
-en, 5.29 us after it in the cal bench at ss_m20C_1v62.
+en, 5.29 us after it in the cal bench at ss_m20C_1v62. The logic keeps the code until en falls. The code does
+not follow temperature or supply, so en is to be taken low and raised again after either has changed.
 
 ## Performance
 
@@ -65,7 +67,7 @@ en, 5.29 us after it in the cal bench at ss_m20C_1v62.
 | SFDR, 4.84375 MHz, 1.2 Vpp, 64 points | at least 62 | 88.4 | 84.6 | 84.2 | dB | extracted core |
 | Held-sample error against an ideal sample-and-hold | at most 1 | 0.081 | 0.118 | 0.099 | mV rms | extracted core |
 | Sampling instant after the falling clock edge, fitted | | -0.098 | -0.056 | -0.123 | ns | extracted core |
-| OTA offset after calibration, worst of 8 seeds | at most 0.6 | 0.34 | 0.24 | 0.31 | mV | extracted core |
+| OTA offset after calibration, at the temperature and supply of the calibration, worst of 8 seeds | at most 0.6 | 0.34 | 0.24 | 0.31 | mV | extracted core |
 | Calibration time from en | at most 10 | 5.29 | 5.29 | 5.29 | us | extracted core |
 | Trim step at the OTA input | at most 0.8 | 0.60 | 0.52 | 0.69 | mV | extracted core |
 | Running output common mode against vdd/2 | at most 25 | 10.8 | 4.5 | 15.4 | mV | extracted core |
@@ -133,7 +135,8 @@ record (doc/notes/model-sample-instant.md).
 The sign-off corners pair the slow devices with 1.62 V and -20 C and the fast ones with 1.98 V and 85 C.
 `make crossings` runs each block's shortest bench at the other pairings of supply, temperature, process and
 passives, and `doc/crossings.md` holds its table. That table is from a run on commit c990b16, the first-cut OTA,
-and `make crossings` has not been run on the quieter OTA. The pairing of 85 C with 1.62 V, where the first cut
+and `make crossings` has not been run on the quieter OTA. On the present cells the running output common mode
+fails its 25 mV row at ss_m20C_1v62_rclow. The pairing of 85 C with 1.62 V, where the first cut
 ran short of headroom, is held in every CI run by the rows at 85 C and 1.62 V on slow and fast devices, nominal
 and over 4 mismatch samples, all met (doc/notes/ota-crossing-mismatch.md).
 
